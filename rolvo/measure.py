@@ -1,0 +1,349 @@
+"""Bench figures from the wrdata file that each rolvo deck leaves in its run folder."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VOUT_TARGET = 1.2  # V
+MIN_ROWS = 10
+INCREASING_SCALES = ("time", "frequency")
+US = 1e-6
+
+PLATEAU_TOLERANCE = 0.01  # of the plateau current
+PLATEAU_MIN = 20 * US
+PLATEAU_WINDOW = 10 * US
+STEP_LEAD = 1 * US
+LOOP_PHASE_LIMIT = 30.0  # deg at the lowest frequency
+PSRR_DC_MAX_HZ = 10.0
+PSRR_SPOT_HZ = 1e5
+DROPOUT_TOP_MIN = 3.2  # V
+DROPOUT_FALL = 0.98
+TOP_TOLERANCE = 1e-3  # V
+SETTLE_WINDOW = 10 * US
+SETTLE_TOLERANCE = 0.02
+STARTUP_BAND = 0.02
+
+
+class MeasureError(ValueError):
+    """The record cannot give a trustworthy figure."""
+
+
+# READER
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0][1]
+    if is_number(names[0]):
+        raise MeasureError(f"{path}: no header of vector names (set wr_vecnames)")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector name in header")
+    rows = lines[1:]
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
+
+    table = np.empty((len(rows), len(names)))
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
+        try:
+            table[index] = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not np.all(np.isfinite(table[index])):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+
+    data = dict(zip(names, table.T))
+    for scale in INCREASING_SCALES:
+        if scale in data and np.any(np.diff(data[scale]) <= 0):
+            raise MeasureError(f"{path}: {scale} is not increasing")
+    return data
+
+
+def is_number(text: str) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def pick(data: dict[str, np.ndarray], names: tuple[str, ...]) -> list[np.ndarray]:
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise MeasureError(f"missing column {' '.join(missing)} (have {' '.join(data)})")
+    return [data[name] for name in names]
+
+
+# HELPERS
+
+
+def crossing(x0: float, x1: float, y0: float, y1: float, level: float) -> float:
+    return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Time-weighted mean, with the window edges interpolated."""
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[edges[0]], values[inside], [edges[1]]])
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
+
+
+def ramp_end(time: np.ndarray, vin: np.ndarray) -> float:
+    level = vin.max() - TOP_TOLERANCE
+    reached = int(np.argmax(vin >= level))
+    if reached == 0:
+        return float(time[0])
+    return crossing(time[reached - 1], time[reached], vin[reached - 1], vin[reached], level)
+
+
+def need_length(time: np.ndarray, length: float) -> None:
+    if time[-1] - time[0] < length:
+        raise MeasureError(
+            f"record is {(time[-1] - time[0]) / US:.3g} us long, {length / US:.3g} us needed"
+        )
+
+
+# LOAD STEP
+
+
+def plateaus(time: np.ndarray, iload: np.ndarray) -> list[tuple[int, int]]:
+    """First and last index of every stretch within 1 % of its first sample for 20 us."""
+    found = []
+    start = 0
+    while start < len(iload) - 1:
+        level = iload[start]
+        away = np.flatnonzero(np.abs(iload[start:] - level) > PLATEAU_TOLERANCE * abs(level))
+        stop = start + away[0] - 1 if away.size else len(iload) - 1
+        if time[stop] - time[start] >= PLATEAU_MIN:
+            found.append((start, stop))
+            start = stop + 1
+        else:
+            start += 1
+    return found
+
+
+def load_step(time: np.ndarray, vout: np.ndarray, iload: np.ndarray) -> dict[str, float]:
+    stretches = plateaus(time, iload)
+    if len(stretches) < 2:
+        raise MeasureError(f"{len(stretches)} load plateau found, at least 2 needed")
+
+    errors = []
+    for start, stop in stretches:
+        window = slice(start, stop + 1)
+        settled = time[window] >= time[stop] - PLATEAU_WINDOW
+        errors.append(np.max(np.abs(vout[window][settled] - VOUT_TARGET)))
+
+    undershoots = []
+    for (low_start, low_stop), (high_start, high_stop) in zip(stretches, stretches[1:]):
+        if iload[high_start : high_stop + 1].mean() <= iload[low_start : low_stop + 1].mean():
+            continue
+        before = window_mean(time, vout, time[low_stop] - STEP_LEAD, time[low_stop])
+        lowest = vout[low_stop : high_stop + 1].min()
+        undershoots.append(max(0.0, before - lowest))
+    if not undershoots:
+        raise MeasureError("no rising load step between plateaus")
+
+    return {"vout_error_mv": 1e3 * max(errors), "undershoot_mv": 1e3 * max(undershoots)}
+
+
+# LOOP GAIN
+
+
+def loop(frequency: np.ndarray, t_re: np.ndarray, t_im: np.ndarray) -> dict[str, float]:
+    gain = t_re + 1j * t_im
+    magnitude = np.abs(gain)
+    if frequency[0] <= 0 or np.any(magnitude == 0):
+        raise MeasureError("zero frequency or zero loop gain in the sweep")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > LOOP_PHASE_LIMIT:
+        raise MeasureError(
+            f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, sign convention is wrong"
+        )
+    if magnitude[0] < 1:
+        raise MeasureError(f"|T| = {magnitude[0]:.3g} below 1 at the lowest frequency")
+
+    log_f = np.log10(frequency)
+    log_m = np.log10(magnitude)
+    above = log_m >= 0
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if changes.size == 0:
+        raise MeasureError("|T| never falls below 1 in the sweep")
+
+    crossings = []
+    for k in changes:
+        at = crossing(log_f[k], log_f[k + 1], log_m[k], log_m[k + 1], 0.0)
+        phase_at = float(np.interp(at, log_f[k : k + 2], phase[k : k + 2]))
+        crossings.append((10**at, 180.0 + phase_at))
+
+    return {
+        "ugf_hz": crossings[0][0],
+        "pm_deg": min(margin for _, margin in crossings),
+        "dc_gain_db": 20 * float(log_m[0]),
+    }
+
+
+# SUPPLY REJECTION
+
+
+def psrr(frequency: np.ndarray, a_re: np.ndarray, a_im: np.ndarray) -> dict[str, float]:
+    magnitude = np.abs(a_re + 1j * a_im)
+    if np.any(magnitude == 0):
+        raise MeasureError("zero supply gain in the sweep")
+    if frequency[0] > PSRR_DC_MAX_HZ:
+        raise MeasureError(f"sweep starts at {frequency[0]:.3g} Hz, above {PSRR_DC_MAX_HZ:g} Hz")
+    if not frequency[0] <= PSRR_SPOT_HZ <= frequency[-1]:
+        raise MeasureError(f"{PSRR_SPOT_HZ:g} Hz outside the sweep")
+    rejection = -20 * np.log10(magnitude)
+    spot = np.interp(np.log10(PSRR_SPOT_HZ), np.log10(frequency), rejection)
+    return {"psrr_dc_db": float(rejection[0]), "psrr_100k_db": float(spot)}
+
+
+# DROPOUT
+
+
+def dropout(supply: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    """Samples come in the order the supply falls, from the last one within 1 mV of the top."""
+    top = int(np.flatnonzero(supply >= supply.max() - TOP_TOLERANCE)[-1])
+    if supply[top] < DROPOUT_TOP_MIN:
+        raise MeasureError(f"highest supply {supply[top]:.3f} V, {DROPOUT_TOP_MIN} V needed")
+
+    if vout[top] <= 0:
+        raise MeasureError(f"vout {vout[top]:.4f} V at the highest supply")
+    level = DROPOUT_FALL * vout[top]
+    fallen = np.flatnonzero(vout[top:] <= level)
+    if fallen.size == 0:
+        raise MeasureError(f"vout never falls to {level:.4f} V")
+    k = top + int(fallen[0])
+    supply_at = crossing(supply[k - 1], supply[k], vout[k - 1], vout[k], level)
+    return {"dropout_mv": 1e3 * (supply_at - level)}
+
+
+def sweep_from_top(supply: np.ndarray, vout: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    if supply[-1] > supply[0]:
+        supply, vout = supply[::-1], vout[::-1]
+    if np.any(np.diff(supply) >= 0):
+        raise MeasureError("v-sweep is not monotonic")
+    return supply, vout
+
+
+# QUIESCENT CURRENT
+
+
+def iq(time: np.ndarray, ivin: np.ndarray) -> dict[str, float]:
+    need_length(time, 2 * SETTLE_WINDOW)
+    end = time[-1]
+    last = window_mean(time, ivin, end - SETTLE_WINDOW, end)
+    before = window_mean(time, ivin, end - 2 * SETTLE_WINDOW, end - SETTLE_WINDOW)
+    if abs(last - before) > SETTLE_TOLERANCE * abs(last):
+        raise MeasureError(f"not settled: {before * 1e6:.4g} uA, then {last * 1e6:.4g} uA")
+    return {"ignd_ua": 1e6 * last}
+
+
+# START-UP
+
+
+def startup(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    low = VOUT_TARGET * (1 - STARTUP_BAND)
+    high = VOUT_TARGET * (1 + STARTUP_BAND)
+    inside = (vout >= low) & (vout <= high)
+    if not inside[-1]:
+        raise MeasureError(f"vout {vout[-1]:.4f} V outside {low:.3f}..{high:.3f} V at the end")
+
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        entry = float(time[0])
+    else:
+        k = int(outside[-1])
+        edge = high if vout[k] > high else low
+        entry = crossing(time[k], time[k + 1], vout[k], vout[k + 1], edge)
+
+    settle = max(0.0, entry - ramp_end(time, vin))
+    return {"t_reg_us": settle / US, "vout_peak": float(vout.max())}
+
+
+def core_start(time: np.ndarray, vin: np.ndarray, icore: np.ndarray) -> dict[str, float]:
+    need_length(time, SETTLE_WINDOW)
+    start = time[-1] - SETTLE_WINDOW
+    ramp = ramp_end(time, vin)
+    if start < ramp:
+        raise MeasureError(f"the last 10 us begin before the ramp ends at {ramp / US:.4g} us")
+    return {"icore_ua": 1e6 * window_mean(time, icore, start, time[-1])}
+
+
+# LINE STEP
+
+
+def line_step(time: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    need_length(time, 2 * SETTLE_WINDOW)
+    settled = vout[time >= time[0] + SETTLE_WINDOW]
+    return {"vout_peak": float(settled.max()), "vout_dip": float(settled.min())}
+
+
+# COMMAND LINE
+
+BENCHES = {
+    "load_step": (load_step, ("time", "vout", "iload")),
+    "loop": (loop, ("frequency", "t_re", "t_im")),
+    "psrr": (psrr, ("frequency", "a_re", "a_im")),
+    "dropout": (dropout, ("time", "vin", "vout")),  # or v-sweep and vout
+    "iq": (iq, ("time", "ivin")),
+    "startup": (startup, ("time", "vin", "vout")),
+    "core_start": (core_start, ("time", "vin", "icore")),
+    "line_step": (line_step, ("time", "vout")),
+}
+
+
+def figures(bench: str, data: dict[str, np.ndarray]) -> dict[str, float]:
+    function, names = BENCHES[bench]
+    if bench == "dropout":
+        if "v-sweep" in data:
+            arrays = sweep_from_top(*pick(data, ("v-sweep", "vout")))
+        else:
+            arrays = pick(data, names)[1:]  # time only orders the samples
+    else:
+        arrays = pick(data, names)
+
+    values = function(*arrays)
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return values
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", type=Path, help="run folder, in place of SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+        data = read_wrdata(Path(folder) / f"{args.bench}.dat")
+        values = figures(args.bench, data)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

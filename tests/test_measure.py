@@ -1,0 +1,471 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rolvo import measure
+from rolvo.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+US = 1e-6
+
+
+def write_dat(folder: Path, bench: str, names: list[str], *columns: np.ndarray) -> Path:
+    path = folder / f"{bench}.dat"
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value: .10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# LOAD STEP
+
+EDGE = 1 * US
+
+
+def load_record(levels_ma, lengths_us, offsets_mv, dips_mv):
+    """Plateaus with 1 us edges. vout sits at 1.2 V plus the plateau offset and
+    dips by a triangle of the given depth from the start of the edge into it."""
+    knots_t, knots_i, changes = [0.0], [levels_ma[0] * 1e-3], []
+    t = 0.0
+    for index, length in enumerate(lengths_us):
+        t += length * US
+        knots_t.append(t)
+        knots_i.append(levels_ma[index] * 1e-3)
+        if index + 1 < len(levels_ma):
+            changes.append(t)
+            t += EDGE
+            knots_t.append(t)
+            knots_i.append(levels_ma[index + 1] * 1e-3)
+    time = np.arange(0.0, t + 0.01 * US, 0.01 * US)
+    iload = np.interp(time, knots_t, knots_i)
+
+    vout = np.full_like(time, 1.2 + offsets_mv[0] * 1e-3)
+    for change, offset, dip in zip(changes, offsets_mv[1:], dips_mv):
+        after = time > change
+        vout[after] = 1.2 + offset * 1e-3
+        shape = np.interp(time, [change, change + 2 * US, change + 6 * US], [0.0, 1.0, 0.0])
+        vout -= dip * 1e-3 * shape
+    return time, vout, iload
+
+
+def test_load_step_sequence():
+    time, vout, iload = load_record(
+        [1, 10, 1, 0.2], [40, 40, 40, 40], offsets_mv=[1, -4, 2, 3], dips_mv=[60, 90, 20]
+    )
+    values = measure.load_step(time, vout, iload)
+    assert values["vout_error_mv"] == pytest.approx(4.0, abs=1e-6)
+    # falling steps dip deeper here but must be ignored
+    assert values["undershoot_mv"] == pytest.approx(1 - (-4) + 60, abs=0.05)
+
+
+def test_load_step_plateaus_from_current():
+    time, vout, iload = load_record([1, 10, 1], [25, 55, 30], [0, 0, 0], [30, 0])
+    found = measure.plateaus(time, iload)
+    spans = [(time[stop] - time[start]) / US for start, stop in found]
+    assert spans == pytest.approx([25, 55, 30], abs=0.05)
+    assert measure.load_step(time, vout, iload)["undershoot_mv"] == pytest.approx(30, abs=0.05)
+
+
+@pytest.mark.parametrize("offsets, worst", [([-7, 2, 1], 7.0), ([1, 2, -7], 7.0), ([1, 5, 2], 5.0)])
+def test_load_step_worst_plateau(offsets, worst):
+    time, vout, iload = load_record([1, 10, 1], [40, 40, 40], offsets, [0, 0])
+    assert measure.load_step(time, vout, iload)["vout_error_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("dips, worst", [([30, 70], 70.0), ([70, 30], 70.0)])
+def test_load_step_worst_step(dips, worst):
+    time, vout, iload = load_record([1, 4, 10], [40, 40, 40], [0, 0, 0], dips)
+    assert measure.load_step(time, vout, iload)["undershoot_mv"] == pytest.approx(worst, abs=0.05)
+
+
+def test_load_step_needs_rising_step():
+    time, vout, iload = load_record([10, 1, 0.2], [40, 40, 40], [0, 0, 0], [0, 0])
+    with pytest.raises(MeasureError, match="rising"):
+        measure.load_step(time, vout, iload)
+
+
+def test_load_step_needs_two_plateaus():
+    time = np.linspace(0, 60 * US, 601)
+    iload = np.linspace(1e-3, 10e-3, 601)
+    with pytest.raises(MeasureError, match="plateau"):
+        measure.load_step(time, np.full_like(time, 1.2), iload)
+
+
+# LOOP GAIN
+
+
+def two_pole(frequency, gain, pole1_hz, pole2_hz, sign=1):
+    s = 2j * np.pi * frequency
+    t = sign * gain / ((1 + s / (2 * np.pi * pole1_hz)) * (1 + s / (2 * np.pi * pole2_hz)))
+    return t.real, t.imag
+
+
+def two_pole_crossover(gain, pole1_hz, pole2_hz):
+    # (1 + x/p1^2)(1 + x/p2^2) = A0^2 in x = f^2
+    a = 1 / (pole1_hz**2 * pole2_hz**2)
+    b = 1 / pole1_hz**2 + 1 / pole2_hz**2
+    c = 1 - gain**2
+    f = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(f / pole1_hz) + math.atan(f / pole2_hz))
+    return f, margin
+
+
+@pytest.mark.parametrize(
+    "gain, pole1, pole2", [(1000, 1e3, 1e6), (3000, 100, 1e6), (300, 1e3, 1e5)]
+)
+def test_loop_two_pole(gain, pole1, pole2):
+    frequency = np.logspace(0, 9, 9 * 40 + 1)
+    values = measure.loop(frequency, *two_pole(frequency, gain, pole1, pole2))
+    ugf, margin = two_pole_crossover(gain, pole1, pole2)
+    assert values["ugf_hz"] == pytest.approx(ugf, rel=0.01)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+def test_loop_sign_error_fails():
+    frequency = np.logspace(0, 9, 361)
+    with pytest.raises(MeasureError, match="sign"):
+        measure.loop(frequency, *two_pole(frequency, 1000, 1e3, 1e6, sign=-1))
+
+
+def test_loop_needs_gain_at_low_frequency():
+    frequency = np.logspace(0, 9, 361)
+    with pytest.raises(MeasureError, match="below 1"):
+        measure.loop(frequency, *two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+def test_loop_needs_crossing():
+    frequency = np.logspace(0, 4, 161)
+    with pytest.raises(MeasureError, match="never"):
+        measure.loop(frequency, *two_pole(frequency, 1000, 1e3, 1e6))
+
+
+def piecewise_gain(frequency, log_f_knots, log_m_knots, phase_knots):
+    """log |T| and phase linear in log f between knots, so crossings interpolate exactly."""
+    log_f = np.log10(frequency)
+    magnitude = 10 ** np.interp(log_f, log_f_knots, log_m_knots)
+    phase = np.radians(np.interp(log_f, *zip(*phase_knots)))
+    t = magnitude * np.exp(1j * phase)
+    return t.real, t.imag
+
+
+@pytest.mark.parametrize("margins", [(40, 60, 70), (70, 60, 40), (70, 40, 60)])
+def test_loop_worst_crossing(margins):
+    # |T| falls through 1 at 10^2.6 Hz, rises at 10^3.8 Hz, falls again at 10^4.6 Hz
+    frequency = np.logspace(0, 7, 57)
+    log_f_knots = [0, 2, 3.2, 4.2, 5.2, 7]
+    log_m_knots = [2, 0.6, -0.6, 0.4, -0.6, -2]
+    first, second, third = (margin - 180 for margin in margins)
+    phase_knots = [(0, -5), (2.4, first), (2.7, first), (3.7, second), (3.9, second)]
+    phase_knots += [(4.4, third), (4.7, third), (7, third - 60)]
+    gain = piecewise_gain(frequency, log_f_knots, log_m_knots, phase_knots)
+    values = measure.loop(frequency, *gain)
+    assert values["ugf_hz"] == pytest.approx(10**2.6, rel=1e-9)
+    assert values["pm_deg"] == pytest.approx(40.0, abs=1e-9)
+
+
+# SUPPLY REJECTION
+
+
+def supply_gain(frequency):
+    # 1e-3 (1 + s/10k) / (1 + s/1M): |A| = 0.01 at exactly 100 kHz
+    s = 2j * np.pi * frequency
+    a = 1e-3 * (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e6))
+    return a.real, a.imag
+
+
+def test_psrr():
+    # coarse on purpose: interpolating in linear f reads 40.16 dB
+    frequency = np.logspace(np.log10(1.3), 7, 40)
+    values = measure.psrr(frequency, *supply_gain(frequency))
+    assert values["psrr_dc_db"] == pytest.approx(60.0, abs=0.01)
+    assert values["psrr_100k_db"] == pytest.approx(40.0, abs=0.02)
+
+
+def test_psrr_needs_low_start():
+    frequency = np.logspace(np.log10(20), 7, 100)
+    with pytest.raises(MeasureError, match="starts"):
+        measure.psrr(frequency, *supply_gain(frequency))
+
+
+def test_psrr_needs_100k():
+    frequency = np.logspace(0, 4.7, 100)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.psrr(frequency, *supply_gain(frequency))
+
+
+# DROPOUT
+
+
+def falling_output(supply):
+    # 10 mV line slope above 1.5 V, then 0.5 V/V below
+    regulated = 1.2 + 0.01 * (supply - 1.5) / 1.8
+    return np.where(supply >= 1.5, regulated, 1.2 - 0.5 * (1.5 - supply))
+
+
+def expected_dropout_mv():
+    level = 0.98 * 1.21
+    supply = 1.5 - (1.2 - level) / 0.5
+    return 1e3 * (supply - level)
+
+
+def test_dropout_sweep_down():
+    supply = np.linspace(3.3, 1.0, 2301)
+    values = measure.dropout(supply, falling_output(supply))
+    assert values["dropout_mv"] == pytest.approx(expected_dropout_mv(), abs=0.01)
+
+
+def test_dropout_time_form(tmp_path):
+    time = np.linspace(0, 200 * US, 4001)
+    vin = np.interp(time, [0, 20 * US, 60 * US, 200 * US], [0, 3.3, 3.3, 1.0])
+    vout = falling_output(vin)
+    vout[time < 60 * US] = np.minimum(vout[time < 60 * US], 1.21)
+    write_dat(tmp_path, "dropout", ["time", "vin", "vout"], time, vin, vout)
+    assert measure.main(["dropout", "--dir", str(tmp_path)]) == 0
+    values = measure.figures("dropout", measure.read_wrdata(tmp_path / "dropout.dat"))
+    assert values["dropout_mv"] == pytest.approx(expected_dropout_mv(), abs=0.01)
+
+
+def test_dropout_rising_sweep(tmp_path):
+    supply = np.linspace(1.0, 3.3, 2301)
+    write_dat(tmp_path, "dropout", ["v-sweep", "vout"], supply, falling_output(supply))
+    values = measure.figures("dropout", measure.read_wrdata(tmp_path / "dropout.dat"))
+    assert values["dropout_mv"] == pytest.approx(expected_dropout_mv(), abs=0.01)
+
+
+def test_dropout_needs_high_supply():
+    supply = np.linspace(3.0, 1.0, 201)
+    with pytest.raises(MeasureError, match="highest"):
+        measure.dropout(supply, falling_output(supply))
+
+
+def test_dropout_needs_fall():
+    supply = np.linspace(3.3, 1.6, 171)
+    with pytest.raises(MeasureError, match="never"):
+        measure.dropout(supply, falling_output(supply))
+
+
+# QUIESCENT CURRENT
+
+
+def test_iq_time_weighted():
+    # dense samples where the ripple is high, so a plain sample mean reads high
+    coarse = np.linspace(0, 50 * US, 101)
+    dense = np.concatenate([np.linspace(k * 10 * US, k * 10 * US + 5 * US, 200) for k in range(5)])
+    time = np.unique(np.concatenate([coarse, dense]))
+    knots = np.arange(0, 52.5, 2.5) * US
+    ripple = np.resize([0.0, 1e-6, 0.0, -1e-6], knots.size)
+    ivin = 30e-6 + np.interp(time, knots, ripple)
+    assert ivin[time >= 30 * US].mean() > 30.3e-6
+    assert measure.iq(time, ivin)["ignd_ua"] == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope_per_us, settled", [(0.0015, True), (0.003, False)])
+def test_iq_drift(slope_per_us, settled):
+    # the last two 10 us means differ by 1.4 % and 2.7 %
+    time = np.linspace(0, 40 * US, 401)
+    ivin = 30e-6 * (1 + slope_per_us * time / US)
+    if settled:
+        expected = 30 * (1 + slope_per_us * 35)
+        assert measure.iq(time, ivin)["ignd_ua"] == pytest.approx(expected, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="settled"):
+            measure.iq(time, ivin)
+
+
+def test_iq_not_settled():
+    time = np.linspace(0, 30 * US, 301)
+    ivin = 30e-6 * (1 + np.exp(-time / (10 * US)))
+    with pytest.raises(MeasureError, match="settled"):
+        measure.iq(time, ivin)
+
+
+def test_iq_short_record():
+    time = np.linspace(0, 15 * US, 151)
+    with pytest.raises(MeasureError, match="long"):
+        measure.iq(time, np.full_like(time, 30e-6))
+
+
+# START-UP
+
+BAND_HIGH = 1.2 * 1.02
+BAND_LOW = 1.2 * 0.98
+
+
+def startup_record(vout_knots):
+    time = np.linspace(0, 100 * US, 10001)
+    vin = np.interp(time, [0, 20 * US, 100 * US], [0, 1.8, 1.8])
+    knots_t, knots_v = zip(*vout_knots)
+    return time, vin, np.interp(time, [k * US for k in knots_t], knots_v)
+
+
+RAMP_END_US = 20 * (1.8 - 1e-3) / 1.8
+
+
+def test_startup_overshoot_reenters_from_above():
+    knots = [(0, 0), (15, 1.2), (22, 1.2), (25, 1.26), (28, 1.2), (100, 1.2)]
+    time, vin, vout = startup_record(knots)
+    values = measure.startup(time, vin, vout)
+    entry = 25 + 3 * (1.26 - BAND_HIGH) / 0.06
+    assert values["t_reg_us"] == pytest.approx(entry - RAMP_END_US, abs=1e-6)
+    assert values["vout_peak"] == pytest.approx(1.26, abs=1e-9)
+
+
+def test_startup_dip_reenters_from_below():
+    knots = [(0, 0), (15, 1.2), (36, 1.2), (40, 1.15), (44, 1.2), (100, 1.2)]
+    time, vin, vout = startup_record(knots)
+    entry = 40 + 4 * (BAND_LOW - 1.15) / 0.05
+    values = measure.startup(time, vin, vout)
+    assert values["t_reg_us"] == pytest.approx(entry - RAMP_END_US, abs=1e-6)
+
+
+def test_startup_settles_before_ramp_ends():
+    time = np.linspace(0, 100 * US, 10001)
+    vin = np.interp(time, [0, 80 * US, 100 * US], [0, 1.8, 1.8])
+    vout = np.interp(time, [0, 50 * US, 100 * US], [0, 1.2, 1.2])
+    values = measure.startup(time, vin, vout)
+    assert values["t_reg_us"] == 0.0
+    assert values["vout_peak"] == pytest.approx(1.2)
+
+
+def test_startup_out_of_band_at_end():
+    time, vin, vout = startup_record([(0, 0), (30, 1.2), (100, 1.1)])
+    with pytest.raises(MeasureError, match="outside"):
+        measure.startup(time, vin, vout)
+
+
+def test_core_start():
+    time = np.linspace(0, 40 * US, 4001)
+    vin = np.interp(time, [0, 10 * US, 40 * US], [0, 1.8, 1.8])
+    icore = np.interp(time, [0, 30 * US, 40 * US], [0, 4e-6, 6e-6])
+    assert measure.core_start(time, vin, icore)["icore_ua"] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_core_start_window_before_ramp_end():
+    time = np.linspace(0, 15 * US, 1501)
+    vin = np.interp(time, [0, 10 * US, 15 * US], [0, 1.8, 1.8])
+    with pytest.raises(MeasureError, match="ramp"):
+        measure.core_start(time, vin, np.full_like(time, 4e-6))
+
+
+# LINE STEP
+
+
+def test_line_step():
+    time = np.linspace(0, 50 * US, 5001)
+    knots = [(0, 0), (8, 1.2), (20, 1.2), (21, 1.23), (24, 1.2)]
+    knots += [(30, 1.2), (35, 1.18), (38, 1.2), (50, 1.2)]
+    vout = np.interp(time, [k * US for k, _ in knots], [v for _, v in knots])
+    values = measure.line_step(time, vout)
+    assert values["vout_peak"] == pytest.approx(1.23)
+    assert values["vout_dip"] == pytest.approx(1.18)
+
+
+def test_line_step_short_record():
+    time = np.linspace(0, 15 * US, 151)
+    with pytest.raises(MeasureError, match="long"):
+        measure.line_step(time, np.full_like(time, 1.2))
+
+
+# COMMAND LINE
+
+
+def iq_columns():
+    time = np.linspace(0, 40 * US, 401)
+    return time, np.full_like(time, 25e-6)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    assert measure.main(["iq", "--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines() == ["ignd_ua = 25"]
+
+
+def test_main_missing_file(tmp_path, capsys):
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    error = capsys.readouterr().err
+    assert "no such file" in error and error.count("\n") == 1
+
+
+def test_main_missing_column(tmp_path, capsys):
+    write_dat(tmp_path, "iq", ["time", "iin"], *iq_columns())
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "missing column ivin" in capsys.readouterr().err
+
+
+def test_main_garbled_line(tmp_path, capsys):
+    path = write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e-05", "e-O5")
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "iq.dat:201: not a number" in capsys.readouterr().err
+
+
+def test_main_short_line(tmp_path, capsys):
+    path = write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    path.write_text(path.read_text() + "4.1e-05\n")
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "1 values under 2 names" in capsys.readouterr().err
+
+
+def test_main_nan(tmp_path, capsys):
+    time, ivin = iq_columns()
+    ivin[300] = np.nan
+    write_dat(tmp_path, "iq", ["time", "ivin"], time, ivin)
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "not finite" in capsys.readouterr().err
+
+
+def test_main_too_few_rows(tmp_path, capsys):
+    time, ivin = iq_columns()
+    write_dat(tmp_path, "iq", ["time", "ivin"], time[:5], ivin[:5])
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "5 rows" in capsys.readouterr().err
+
+
+def test_main_time_not_increasing(tmp_path, capsys):
+    time, ivin = iq_columns()
+    time[100] = time[99]
+    write_dat(tmp_path, "iq", ["time", "ivin"], time, ivin)
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "time is not increasing" in capsys.readouterr().err
+
+
+def test_main_no_header(tmp_path, capsys):
+    path = write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    path.write_text(path.read_text().split("\n", 1)[1])
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    assert "no header" in capsys.readouterr().err
+
+
+def test_main_needs_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["iq"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def run_module(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    command = [sys.executable, "-m", "rolvo.measure", bench]
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_module_reads_signoff_dir(tmp_path):
+    write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    result = run_module("iq", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "ignd_ua = 25\n"
+
+
+def test_module_fails_on_missing_file(tmp_path):
+    result = run_module("loop", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "loop.dat: no such file" in result.stderr
