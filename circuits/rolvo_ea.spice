@@ -1,7 +1,7 @@
 .subckt rolvo_ea vin vss nbias vref fb gate
 
 * INPUT PAIR
-* gm/ID 22 /V at L = 1 um, tt: 0.11 uA/um, so 72 um for 8 uA a side and gm1 = 0.18 mS.
+* 10 uA a side in 72 um is 0.14 uA/um, gm/ID 21 /V at L = 1 um, tt, so gm1 = 0.21 mS.
 * Each side is two instances for the common-centroid layout.
 XMIN1A diode fb tail vss sg13_hv_nmos w=36u l=1u ng=4
 XMIN1B diode fb tail vss sg13_hv_nmos w=36u l=1u ng=4
@@ -9,7 +9,7 @@ XMIN2A gate vref tail vss sg13_hv_nmos w=36u l=1u ng=4
 XMIN2B gate vref tail vss sg13_hv_nmos w=36u l=1u ng=4
 
 * MIRROR LOAD
-* gm/ID 12 /V at L = 2 um, tt: 0.127 uA/um, so 64 um for 8 uA; gm/gds 1280 keeps
+* 10 uA in 64 um is 0.16 uA/um, gm/ID 11 /V at L = 2 um, tt; gm/gds 1170 keeps
 * the gain set by the pair. Vsg 0.90 V at ss, -40 C leaves 0.7 V for the pair at VIN 1.6 V.
 XMLD1A diode diode vin vin sg13_hv_pmos w=32u l=2u ng=4
 XMLD1B diode diode vin vin sg13_hv_pmos w=32u l=2u ng=4
@@ -47,16 +47,16 @@ XMI2P clamp_n rel_b vin vin sg13_hv_pmos w=2u l=0.5u
 XMI2N clamp_n rel_b vss vss sg13_hv_nmos w=1u l=0.6u
 
 * GATE CLAMP
-* Holds the pass gate at VIN until release; 10 um overpowers the 16 uA tail
+* Holds the pass gate at VIN until release; 10 um overpowers the 20 uA tail
 * and follows a 1 us VIN ramp into 20 pF of gate load.
 XMCL gate clamp_n vin vin sg13_hv_pmos w=10u l=0.5u
 
 * LINE-STEP PULL-UP
 * On a fast VIN rise the gate must follow VIN, but the amplifier slews it at only
-* I_tail/(Cc + Cgd). Cslew holds pslew while VIN rises, so XMPU sources 10x the
-* diode's current, about Cslew*dVIN/dt*10 (20 pF times the slope) into the gate.
-* At rest it adds 0.5 uA, trimmed out with the offset.
-XMSS pslew nbias vss vss sg13_hv_nmos w=0.5u l=4u
+* I_tail/(Cc + Cgd). Cslew holds pslew while VIN rises, so XMPU sources 20x the
+* diode's current, about 20*Cslew*dVIN/dt (40 pF times the slope), into the gate.
+* At rest it adds 20 x 25 nA, trimmed out with the offset.
+XMSS pslew nbias vss vss sg13_hv_nmos w=0.5u l=4u    ; 1/80 unit, 25 nA
 XMSD pslew pslew vin vin sg13_hv_pmos w=1u l=1u
 XMPU gate pslew vin vin sg13_hv_pmos w=20u l=1u
 XCSLEW pslew vss cap_cmim w=36u l=36u      ; 2 pF

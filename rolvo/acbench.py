@@ -9,6 +9,7 @@ then the deck's own analyses with those voltages as nodesets.
     python3 -m rolvo.acbench loop        (as a sign-off command bench)
 """
 
+import math
 import os
 import re
 import sys
@@ -49,7 +50,9 @@ def set_params(circuit: str, values: dict[str, str]) -> str:
     def replace(match: re.Match) -> str:
         line = match.group(0)
         for name, value in values.items():
-            line, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", line)
+            line, count = re.subn(
+                rf"\b{re.escape(name)}=\S+", lambda _: f"{name}={value}", line
+            )
             if count:
                 missing.discard(name)
         return line
@@ -65,17 +68,23 @@ def absolute_includes(circuit: str, deck_folder: Path) -> str:
         path = (deck_folder / match.group(1)).resolve()
         return f".include {path}"
 
-    return re.sub(r"^\.include\s+(\S+)\s*$", replace, circuit, flags=re.M)
+    return re.sub(r"^\.include[ \t]+(\S+)[ \t]*$", replace, circuit, flags=re.M)
 
 
 def nodesets(ic_text: str) -> str:
     """.ic lines written by wrnodev, turned into .nodeset lines."""
     lines = []
     for line in ic_text.splitlines():
+        if not line.startswith(".ic"):
+            continue
         match = re.match(r"^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line)
-        if match:
-            value = float(match.group(2))
-            lines.append(f".nodeset v({match.group(1)})={value:.6g}")
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"unreadable node voltage: {line.strip()}")
+        lines.append(f".nodeset v({match.group(1)})={value:.6g}")
     if not lines:
         raise BenchError("the settling run wrote no node voltages")
     return "\n".join(lines) + "\n"
@@ -93,8 +102,9 @@ def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dic
     circuit = absolute_includes(set_params(circuit, params), deck_path.parent)
 
     settle = compose(title, header, netlist, circuit, SETTLE)
-    kit.run_deck(settle, folder, "settle")
     ic_file = folder / "settled.ic"
+    ic_file.unlink(missing_ok=True)
+    kit.run_deck(settle, folder, "settle")
     if not ic_file.exists():
         raise BenchError("the settling run wrote no settled.ic")
 
