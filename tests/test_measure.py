@@ -7,20 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from datfiles import write_dat
 from rolvo import measure
 from rolvo.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 US = 1e-6
-
-
-def write_dat(folder: Path, bench: str, names: list[str], *columns: np.ndarray) -> Path:
-    path = folder / f"{bench}.dat"
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    for row in zip(*columns):
-        lines.append(" ".join(f"{value: .10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # LOAD STEP

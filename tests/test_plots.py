@@ -5,22 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from datfiles import write_dat
 from rolvo import plots
 
 ROOT = Path(__file__).resolve().parents[1]
 US = 1e-6
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
 NAMES = ("load_step.png", "loop_gain.png", "startup.png")
-
-
-def write_dat(folder: Path, bench: str, names: list[str], *columns: np.ndarray) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{bench}.dat"
-    lines = [" ".join(f"{name:<16}" for name in names)]
-    for row in zip(*columns):
-        lines.append(" ".join(f"{value: .10e}" for value in row))
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # SYNTHETIC RUNS
