@@ -25,9 +25,7 @@ Rload vout 0 {1.2/iload}
 .control
 set wr_singlescale
 set wr_vecnames
-
 op
-let icore = -i(Vin)
 if v(vout) < 1.1 | v(vout) > 1.3
   echo "loop: operating point off regulation, vout = $&v(vout)"
   quit 1

@@ -14,7 +14,6 @@ Rload vout 0 1.2k
 .control
 set wr_singlescale
 set wr_vecnames
-
 op
 if v(vout) < 1.1 | v(vout) > 1.3
   echo "psrr: operating point off regulation, vout = $&v(vout)"
