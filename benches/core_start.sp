@@ -8,7 +8,7 @@ rolvo_core alone, VIN ramp of {ramp}, the gate loaded by the pass device
 Vin vin 0 PWL(0 0 {ramp} {vdd})
 Vcore vin vcore 0
 Xref vin 0 vref reference
-Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt=8 rz=4
+Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt=8 rz=3
 
 * The core with its next stage: the pass device on the gate, the output
 * decoupling and a 1 mA load. fb sits at the reference through the divider's

@@ -2,7 +2,7 @@ rolvo dropout, VIN ramped down from 3.3 V with a 10 mA sink
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=4
+.param vt=8 rz=3
 
 * Start up at 3.3 V, sink 10 mA from 80 us, then lower VIN by 7 mV/us, slow
 * against the loop, from 120 us. The record starts at 100 us.
@@ -11,7 +11,10 @@ Xref vin 0 vref reference
 Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt={vt} rz={rz}
 XDUT vin 0 vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep rolvo
 Xcl vout 0 load_200p
-Isink vout 0 PWL(0 0 80u 0 81u 10m)
+* The sink holds 10 mA down to 0.2 V and fades below it, as a real load does,
+* so that it does not drive the output negative once the under-voltage clamp
+* shuts the pass device.
+Bsink vout 0 I = 10m * min(max((time - 80u) / 1u, 0), 1) * min(max(V(vout), 0) / 0.2, 1)
 
 .control
 set wr_singlescale

@@ -37,7 +37,7 @@ Cpin pin vss 0.5p
 .ends code_pin
 
 * CODE PINS FROM .param vt AND rz
-.subckt code_pins vin vss vt0 vt1 vt2 vt3 rz0 rz1 rz2 vt=8 rz=4
+.subckt code_pins vin vss vt0 vt1 vt2 vt3 rz0 rz1 rz2 vt=8 rz=3
 Xvt0 vin vss vt0 code_pin bit={vt - 2*floor(vt/2)}
 Xvt1 vin vss vt1 code_pin bit={floor(vt/2) - 2*floor(vt/4)}
 Xvt2 vin vss vt2 code_pin bit={floor(vt/4) - 2*floor(vt/8)}

@@ -2,7 +2,7 @@ rolvo ground current with no load, from a settled transient
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=4
+.param vt=8 rz=3
 
 Vin vin 0 PWL(0 0 10u {vdd})
 Xref vin 0 vref reference
@@ -15,9 +15,10 @@ Xcl vout 0 load_200p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(Vin)
+save i(Vin) v(vout)
 tran 10n 400u 300u 100n
 let ivin = -i(Vin)
-wrdata iq.dat ivin
+let vout = v(vout)
+wrdata iq.dat ivin vout
 .endc
 .end

@@ -2,7 +2,7 @@ rolvo load step, 1 -> 10 -> 1 -> 0.2 mA with 1 us edges
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=4
+.param vt=8 rz=3
 
 * SUPPLY AND PINS
 Vin vin 0 PWL(0 0 10u {vdd})

@@ -2,7 +2,7 @@ rolvo loop gain at one load, Tian's two-injection probe at fb
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=4 iload=1m
+.param vt=8 rz=3 iload=1m
 
 * SUPPLY AND PINS
 Vin vin 0 DC {vdd} PWL(0 0 10u {vdd})

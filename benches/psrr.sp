@@ -2,7 +2,7 @@ rolvo supply rejection at 1 mA, AC on VIN
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=4
+.param vt=8 rz=3
 
 Vin vin 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
 Xref vin 0 vref reference

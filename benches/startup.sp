@@ -2,7 +2,7 @@ rolvo start-up, VIN ramp of {ramp} at 1 mA
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=4 ramp=1u
+.param vt=8 rz=3 ramp=1u
 
 Vin vin 0 PWL(0 0 {ramp} {vdd})
 Xref vin 0 vref reference

@@ -1,9 +1,9 @@
-rolvo trim switch resistance, DC
+rolvo trim switch resistance and code steps, DC
 .include ../circuits/rolvo_comp.spice
 * Run one code pair at one corner, for example
 *   signoff sim CONFIG trim_switches --corner slow_cold --at vt=0 --at rz=7
 
-.param vt=8 rz=4
+.param vt=8 rz=3
 
 * CODE BITS
 .param vtbit0={vt - 2*floor(vt/2)}
@@ -13,6 +13,8 @@ rolvo trim switch resistance, DC
 .param rzbit0={rz - 2*floor(rz/2)}
 .param rzbit1={floor(rz/2) - 2*floor(rz/4)}
 .param rzbit2={floor(rz/4) - 2*floor(rz/8)}
+.csparam vt_code={vt}
+.csparam rz_code={rz}
 
 * SUPPLY AND HELD NODES
 vvin vin 0 {vdd}
@@ -44,6 +46,9 @@ xcomp vin 0 gate compout rz0 rz1 rz2 rrep rolvo_comp
 * Rz has no DC path through Cc, so the test current is drawn from the inner
 * node (vout side higher, as in the divider).
 irz xcomp.inner 0 10u
+
+* The replica gets the same current as Rz, pushed into its pin.
+irep 0 rrep 10u
 
 .control
 op
@@ -79,10 +84,22 @@ end
 let rtop_kohm = (v(vout) - v(fb)) / abs(i(vvout)) / 1000
 let rz_kohm = (v(compout) - v(xcomp.inner)) / @irz[current] / 1000
 
+* CODE STEPS
+* The divider is whole rhigh units, 19/6 + code/8 on top and 125/6 below, so
+* Rtop/Rbottom is 0.152 + 0.006 code. Rz is (13 + code) dR and the replica
+* 16 dR. Nothing but the bottom leg draws on fb, so both legs carry the
+* current of vvout.
+let rbottom_kohm = v(fb) / abs(i(vvout)) / 1000
+let vt_error_steps = abs(rtop_kohm / rbottom_kohm - (0.152 + 0.006 * vt_code)) / 0.006
+let rrep_kohm = v(rrep) / @irep[current] / 1000
+let rz_error_steps = abs(16 * rz_kohm / rrep_kohm - (13 + rz_code))
+
 echo vt_switch_ohm = $&vt_switch_ohm
 echo rz_switch_ohm = $&rz_switch_ohm
 echo rtop_kohm = $&rtop_kohm
 echo rz_kohm = $&rz_kohm
+echo vt_error_steps = $&vt_error_steps
+echo rz_error_steps = $&rz_error_steps
 .endc
 
 .end

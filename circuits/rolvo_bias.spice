@@ -59,8 +59,4 @@ XMU28 start vss up27 vin sg13_hv_pmos w=0.3u l=10u
 XMS start nbias vss vss sg13_hv_nmos w=40u l=4u ng=4  $ unit device
 XMK pgate start vss vss sg13_hv_nmos w=1u l=1u  $ small, leaks about 10 pA at fast_hot
 
-* ESTIMATED WIRE LOADS
-CWN nbias vss 20f
-CWP pgate vss 20f
-
 .ends

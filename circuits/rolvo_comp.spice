@@ -8,8 +8,9 @@ xcc2 gate inner cap_cmim w=73u l=73u
 
 * NULLING RESISTOR
 * Every resistor is one rppd unit, w 1 um, l 3.33 um, about 925 ohm at
-* typical 27 C. Rz = 12 dR + code * dR with dR = unit / 4 (231 ohm), so
-* code 4 is four units in series, the same as the replica.
+* typical 27 C. Rz = (13 + code) dR with dR = unit / 4 (231 ohm), so code 3
+* is 16 dR, four units in series, the same as the replica. Codes 0 to 7 then
+* hold 16 dR for an rppd error from -20 % to +23 %.
 
 * dR, rz0
 xrs0a vout tap0 vss rppd w=1u l=3.33u
@@ -24,10 +25,14 @@ xrs1b tap0 tap1 vss rppd w=1u l=3.33u
 * 4 dR, rz2
 xrs2 tap1 tap2 vss rppd w=1u l=3.33u
 
-* fixed part, 2.78 kOhm
+* fixed part, 13 dR: three units and one dR
 xrf1 tap2 fix1 vss rppd w=1u l=3.33u
 xrf2 fix1 fix2 vss rppd w=1u l=3.33u
-xrf3 fix2 inner vss rppd w=1u l=3.33u
+xrf3 fix2 fix3 vss rppd w=1u l=3.33u
+xrf4a fix3 inner vss rppd w=1u l=3.33u
+xrf4b fix3 inner vss rppd w=1u l=3.33u
+xrf4c fix3 inner vss rppd w=1u l=3.33u
+xrf4d fix3 inner vss rppd w=1u l=3.33u
 
 * SEGMENT SWITCHES
 * The n-well sits on vout, so an on switch has 1.2 V of gate drive at any vin.
@@ -54,15 +59,10 @@ xon0 gate0 code0 vss vss sg13_hv_nmos w=1u l=0.6u
 xop0 gate0 code0 vin vin sg13_hv_pmos w=2u l=0.5u
 
 * REPLICA
-* Rz at code 4 without its switches, drawn beside Rz
+* Rz at code 3 without its switches, drawn beside Rz
 xrr1 rrep rep1 vss rppd w=1u l=3.33u
 xrr2 rep1 rep2 vss rppd w=1u l=3.33u
 xrr3 rep2 rep3 vss rppd w=1u l=3.33u
 xrr4 rep3 vss vss rppd w=1u l=3.33u
-
-* WIRE LOADS
-* estimated wire loads, amplifier to Cc and Cc to Rz
-cgate gate vss 50f
-cinner inner vss 20f
 
 .ends rolvo_comp

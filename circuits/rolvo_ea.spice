@@ -43,8 +43,40 @@ XCREL rel vss cap_cmim w=36u l=36u          ; 2 pF, over 10 us to the threshold 
 XMIH rel rel_b vin vin sg13_hv_pmos w=0.5u l=2u
 XMI1P rel_b rel vin vin sg13_hv_pmos w=0.5u l=4u
 XMI1N rel_b rel vss vss sg13_hv_nmos w=4u l=0.6u
-XMI2P clamp_n rel_b vin vin sg13_hv_pmos w=2u l=0.5u
+XMI2P clamp_n rel_b relsrc vin sg13_hv_pmos w=2u l=0.5u
 XMI2N clamp_n rel_b vss vss sg13_hv_nmos w=1u l=0.6u
+
+* XMI2S lets clamp_n rise only while the bias runs, so the clamp holds whenever
+* the bias is off, whatever rel holds. After a dip too deep for the
+* under-voltage comparator, rel sits near the dip's VIN, which the inverter
+* reads as released early in the return.
+XMI2S relsrc pdelay vin vin sg13_hv_pmos w=2u l=0.5u
+
+* UNDER-VOLTAGE RE-ARM
+* Below VIN = VREF/0.8 (1.25 V) the divider tap falls under vref, XMUA outruns
+* XMUB and uvlo rises, which empties Crel: the clamp holds the gate at VIN and
+* lets go only a whole delay after VIN is back. At light load the output leaves
+* regulation only below about 1.21 V, so no lower input leaves the gate at its
+* floor unclamped, while the dropout point at 10 mA (1.26 V and up at
+* slow_cold) stays the pass device's. The comparison needs no bias current, so
+* it acts while the bias fades; below that rel follows VIN down and stays
+* under the inverter's threshold.
+XRUV1 vin uvt1 vss rhigh w=0.5u l=100u       ; 0.27 MOhm a unit
+XRUV2 uvt1 uvtap vss rhigh w=0.5u l=100u
+XRUV3 uvtap uvb1 vss rhigh w=0.5u l=100u
+XRUV4 uvb1 uvb2 vss rhigh w=0.5u l=100u
+XRUV5 uvb2 uvb3 vss rhigh w=0.5u l=100u
+XRUV6 uvb3 uvb4 vss rhigh w=0.5u l=100u
+XRUV7 uvb4 uvb5 vss rhigh w=0.5u l=100u
+XRUV8 uvb5 uvb6 vss rhigh w=0.5u l=100u
+XRUV9 uvb6 uvb7 vss rhigh w=0.5u l=100u
+XRUV10 uvb7 vss vss rhigh w=0.5u l=100u
+XMUA uvmir vref vss vss sg13_hv_nmos w=0.3u l=10u  ; 0.1 to 0.6 uA at vgs 1 V
+XMUB uvlo uvtap vss vss sg13_hv_nmos w=0.3u l=10u
+XMUP uvmir uvmir vin vin sg13_hv_pmos w=2u l=2u
+XMUQ uvlo uvmir vin vin sg13_hv_pmos w=2u l=2u
+XMRST rel uvlo vss vss sg13_hv_nmos w=2u l=0.6u
+XMUC clamp_n uvlo vss vss sg13_hv_nmos w=2u l=0.6u  ; clamps at once, ahead of rel
 
 * GATE CLAMP
 * Holds the pass gate at VIN until release; 10 um overpowers the 20 uA tail
@@ -53,17 +85,45 @@ XMCL gate clamp_n vin vin sg13_hv_pmos w=10u l=0.5u
 
 * LINE-STEP PULL-UP
 * On a fast VIN rise the gate must follow VIN, but the amplifier slews it at only
-* I_tail/(Cc + Cgd). Cslew holds pslew while VIN rises, so XMPU sources 20x the
-* diode's current, about 20*Cslew*dVIN/dt (40 pF times the slope), into the gate.
-* At rest it adds 20 x 25 nA, trimmed out with the offset.
+* I_tail/(Cc + Cgd). Cslew holds pslew while VIN rises, so XMPU sources 14x the
+* diode's current, about 14*Cslew*dVIN/dt (28 pF times the slope), into the gate.
+* 20x drove the gate ahead of VIN and the output down to 0.67 V at slow_cold; 10x
+* let it lag and the output reach 1.316 V. At rest it adds 14 x 25 nA, trimmed
+* out with the offset.
 XMSS pslew nbias vss vss sg13_hv_nmos w=0.5u l=4u    ; 1/80 unit, 25 nA
 XMSD pslew pslew vin vin sg13_hv_pmos w=1u l=1u
-XMPU gate pslew vin vin sg13_hv_pmos w=20u l=1u
+XMPU gate pslew vin vin sg13_hv_pmos w=14u l=1u
 XCSLEW pslew vss cap_cmim w=36u l=36u      ; 2 pF
 
-* ESTIMATED WIRE LOADS
-Cw_fb fb vss 20f
-Cw_diode diode vss 10f
-Cw_tail tail vss 10f
-Cw_gate gate vss 50f
+* LINE-STEP PULL-DOWN
+* On a fast VIN fall the gate must follow VIN down, but the tail alone pulls it
+* at only I_tail/(Cc + Cgd). Cfall pulls afall down with VIN, so XMFA conducts
+* Cfall*dVIN/dt, which is mirrored 4x and again 4x into the gate. afall is held
+* from ground (two diodes under vbfall, XMFR below it), never from vout: a
+* diode run from vout let a rising vout draw more current through Cfall, which
+* is positive feedback once the gain passes Cc. XMFR also restores afall after
+* a rise. The bleed takes more than the rest current, so the pull-down is off
+* at rest and in small signal and acts above about 0.1 V/us.
+* Cvbfall holds vbfall through a fall. XMFB's gate (pdelay, a 50 nA diode
+* node) cannot follow VIN down, so XMFB stops, and the wiring beside
+* vin-following nets (about 30 fF in the drawn core) pulls on vbfall; without
+* the capacitor the drawn core's pull-down died.
+XCFALL afall vin cap_cmim w=26u l=26u         ; 1 pF
+XMFB vbfall pdelay vin vin sg13_hv_pmos w=2u l=4u   ; 50 nA, copy of XMRD
+XMFB1 vbfall vbfall fmid vss sg13_hv_nmos w=4u l=1u
+XMFB2 fmid fmid vss vss sg13_hv_nmos w=4u l=1u
+XCVBFALL vbfall vss cap_cmim w=26u l=26u      ; 1 pF
+XMFA pfall vbfall afall vss sg13_hv_nmos w=4u l=1u
+XMFR afall afall vss vss sg13_hv_nmos w=4u l=1u
+XMFD pfall pfall vin vin sg13_hv_pmos w=4u l=1u
+XMFC nfall pfall vin vin sg13_hv_pmos w=16u l=1u
+XMFL nfall nbias vss vss sg13_hv_nmos w=12u l=4u    ; 0.6 uA bleed
+XMFN nfall nfall vss vss sg13_hv_nmos w=4u l=1u
+XMPDN gate nfall vss vss sg13_hv_nmos w=16u l=1u
+
+* XMPSR pulls pslew down with VIN at about three quarters of Cslew*dVIN/dt. Left
+* alone, pslew stays above VIN after a fall and recovers at 25 nA, so the
+* pull-up would be dead on a return within about 100 us.
+XMPSR pslew nfall vss vss sg13_hv_nmos w=1.6u l=1u
+
 .ends rolvo_ea

@@ -23,6 +23,10 @@ tran 20n 250u 0 100n
 wrnodev settled.ic
 .endc
 """
+INCLUDE = re.compile(r"^\s*\.inc\w*(?:\s+(.*?))?\s*$", re.I)
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+MAX_INCLUDE_DEPTH = 20
 
 
 class BenchError(RuntimeError):
@@ -63,12 +67,125 @@ def set_params(circuit: str, values: dict[str, str]) -> str:
     return circuit
 
 
-def absolute_includes(circuit: str, deck_folder: Path) -> str:
-    def replace(match: re.Match) -> str:
-        path = (deck_folder / match.group(1)).resolve()
-        return f".include {path}"
+# SUBCIRCUITS AND INCLUDES
 
-    return re.sub(r"^\.include[ \t]+(\S+)[ \t]*$", replace, circuit, flags=re.M)
+
+def include_path(line: str, folder: Path) -> Path | None:
+    """The file that an .include line names, relative to the including file's folder."""
+    match = INCLUDE.match(line)
+    if not match:
+        return None
+    target = (match.group(1) or "").strip()
+    if target[:1] in ("'", '"'):
+        target = target[1:].split(target[0], 1)[0]
+    else:
+        target = target.split()[0] if target else ""
+    if not target:
+        raise BenchError(f"include without a file name: {line.strip()}")
+    return (folder / target).resolve()
+
+
+def read_spice(path: Path, by: Path | None, depth: int) -> str:
+    if depth > MAX_INCLUDE_DEPTH:
+        raise BenchError(f"{path}: includes nested over {MAX_INCLUDE_DEPTH} deep")
+    try:
+        return path.read_text(errors="replace")
+    except OSError:
+        raise BenchError(f"{path}: no such file" + (f", included by {by}" if by else "")) from None
+
+
+def subckt_sources(
+    path: Path, text: str | None = None, by: Path | None = None, depth: int = 0
+) -> list[tuple[str, Path]]:
+    """Every .subckt name with the file that defines it, in the order ngspice reads them."""
+    if text is None:
+        text = read_spice(path, by, depth)
+    found = []
+    control = False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        if control:
+            continue
+        included = include_path(line, path.parent)
+        if included:
+            found += subckt_sources(included, by=path, depth=depth + 1)
+            continue
+        match = SUBCKT.match(line)
+        if match:
+            found.append((match.group(1), path))
+    return found
+
+
+def check_subckts(deck: str, path: Path) -> None:
+    """Refuse a deck that defines a subcircuit twice, since ngspice keeps one silently.
+
+    Names are compared without case, as ngspice compares them. The title line is
+    not read.
+    """
+    first = {}
+    for name, source in subckt_sources(path, deck.partition("\n")[2]):
+        key = name.lower()
+        if key in first:
+            raise BenchError(f"subcircuit {name} is defined twice, in {first[key]} and in {source}")
+        first[key] = source
+
+
+def flatten(path: Path, by: Path | None = None, depth: int = 0) -> list[str]:
+    lines = []
+    for line in read_spice(path, by, depth).splitlines():
+        included = include_path(line, path.parent)
+        if included:
+            lines += flatten(included, path, depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def drop_subckts(lines: list[str], names: set[str]) -> list[str]:
+    kept = []
+    depth = 0
+    for line in lines:
+        if depth:
+            if SUBCKT.match(line):
+                depth += 1
+            elif ENDS.match(line):
+                depth -= 1
+            continue
+        match = SUBCKT.match(line)
+        if match and match.group(1).lower() in names:
+            depth = 1
+            continue
+        kept.append(line)
+    if depth:
+        raise BenchError("a .subckt has no .ends")
+    return kept
+
+
+def own_cells(circuit: str, deck_folder: Path, given: set[str]) -> str:
+    """The bench's circuit with absolute includes, less the cells that the netlist gives.
+
+    An include that brings any given cell is replaced by its text with every
+    include followed and the given cells left out, which keeps the top level
+    (rolvo) that the netlist lacks.
+    """
+    lines = []
+    for line in circuit.splitlines():
+        included = include_path(line, deck_folder)
+        if not included:
+            lines.append(line)
+            continue
+        names = {name.lower() for name, _ in subckt_sources(included)}
+        if names & given:
+            kept = drop_subckts(flatten(included), given)
+            lines.append(f"* {included}, less the cells of the netlist")
+            lines += [text for text in kept if text.strip() and not text.lstrip().startswith("*")]
+        else:
+            lines.append(f".include {included}")
+    return "\n".join(lines) + "\n"
 
 
 def nodesets(ic_text: str) -> str:
@@ -96,12 +213,17 @@ def compose(title: str, header: Path, netlist: Path, circuit: str, tail: str) ->
     )
 
 
+# RUN
+
+
 def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dict) -> None:
     deck_path = ROOT / "benches" / f"{bench}.sp"
     title, circuit, control = split_deck(deck_path.read_text())
-    circuit = absolute_includes(set_params(circuit, params), deck_path.parent)
+    given = {name.lower() for name, _ in subckt_sources(netlist)}
+    circuit = own_cells(set_params(circuit, params), deck_path.parent, given)
 
     settle = compose(title, header, netlist, circuit, SETTLE)
+    check_subckts(settle, folder / "settle.sp")
     ic_file = folder / "settled.ic"
     ic_file.unlink(missing_ok=True)
     kit.run_deck(settle, folder, "settle")
@@ -109,6 +231,7 @@ def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dic
         raise BenchError("the settling run wrote no settled.ic")
 
     small_signal = compose(title, header, netlist, circuit + "\n" + nodesets(ic_file.read_text()), control)
+    check_subckts(small_signal, folder / "small_signal.sp")
     log = kit.run_deck(small_signal, folder, "small_signal")
     if "Transient op" in log or "stepping" in log:
         raise BenchError("the operating point did not converge from the settled nodesets")

@@ -4,11 +4,20 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 MODEL_DIR = Path("ihp-sg13g2/libs.tech/ngspice/models")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "rolvo.limits.toml"
+CORNER_KEYS = ("name", "process", "vdd", "temp")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+class CornerError(ValueError):
+    """The limits file gives no usable corner."""
 
 
 @dataclass(frozen=True)
@@ -20,11 +29,58 @@ class Corner:
     passives: str  # typ, wcs or bcs
 
 
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.8, 27, "typ"),
-    "slow_cold": Corner("slow_cold", "ss", 1.6, -40, "wcs"),
-    "fast_hot": Corner("fast_hot", "ff", 3.3, 105, "bcs"),
-}
+# CORNERS FROM THE LIMITS FILE
+
+
+def load_corners(path: Path = LIMITS) -> dict[str, Corner]:
+    path = Path(path)
+    try:
+        with path.open("rb") as file:
+            data = tomllib.load(file)
+    except OSError as error:
+        raise CornerError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: not valid TOML ({error})") from None
+
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"{path}: no [[corner]] table")
+    corners = {}
+    for number, entry in enumerate(entries, 1):
+        corner = read_corner(entry, f"{path}: corner {number}")
+        if corner.name in corners:
+            raise CornerError(f"{path}: corner {corner.name} is given twice")
+        corners[corner.name] = corner
+    return corners
+
+
+def read_corner(entry: dict, where: str) -> Corner:
+    if not isinstance(entry, dict):
+        raise CornerError(f"{where} is not a table")
+    missing = [key for key in CORNER_KEYS if key not in entry]
+    if missing:
+        raise CornerError(f"{where} has no {', '.join(missing)}")
+    name, process, vdd, temp = (entry[key] for key in CORNER_KEYS)
+    if not isinstance(name, str) or not name:
+        raise CornerError(f"{where}: name is not a string")
+    where = f"{where} ({name})"
+    if process not in PROCESSES:
+        raise CornerError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
+    for key, value in (("vdd", vdd), ("temp", temp)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CornerError(f"{where}: {key} {value!r} is not a number")
+
+    # A header takes one passives section for both resistors and capacitors.
+    res = entry.get("res", "typ")
+    cap = entry.get("cap", "typ")
+    if res != cap:
+        raise CornerError(f"{where}: res {res!r} and cap {cap!r} differ")
+    if res not in PASSIVES:
+        raise CornerError(f"{where}: res {res!r} is not one of {', '.join(PASSIVES)}")
+    return Corner(name, process, vdd, temp, res)
+
+
+CORNERS = load_corners()
 
 
 def pdk_root() -> Path:

@@ -25,6 +25,9 @@ TOP_TOLERANCE = 1e-3  # V
 SETTLE_WINDOW = 10 * US
 SETTLE_TOLERANCE = 0.02
 STARTUP_BAND = 0.02
+EDGE_LOOKBACK = 5 * US
+DIP_MIN = 0.1  # V
+EDGE_TOLERANCE = 0.01  # of the input swing
 
 
 class MeasureError(ValueError):
@@ -100,6 +103,13 @@ def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float)
     t = np.concatenate([[start], time[inside], [stop]])
     v = np.concatenate([[edges[0]], values[inside], [edges[1]]])
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
+
+
+def window_span(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Peak-to-peak, with the window edges interpolated."""
+    inside = (time > start) & (time < stop)
+    window = np.concatenate([np.interp([start, stop], time, values), values[inside]])
+    return float(window.max() - window.min())
 
 
 def ramp_end(time: np.ndarray, vin: np.ndarray) -> float:
@@ -243,20 +253,22 @@ def sweep_from_top(supply: np.ndarray, vout: np.ndarray) -> tuple[np.ndarray, np
 # QUIESCENT CURRENT
 
 
-def iq(time: np.ndarray, ivin: np.ndarray) -> dict[str, float]:
+def iq(time: np.ndarray, ivin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
     need_length(time, 2 * SETTLE_WINDOW)
     end = time[-1]
     last = window_mean(time, ivin, end - SETTLE_WINDOW, end)
     before = window_mean(time, ivin, end - 2 * SETTLE_WINDOW, end - SETTLE_WINDOW)
     if abs(last - before) > SETTLE_TOLERANCE * abs(last):
         raise MeasureError(f"not settled: {before * 1e6:.4g} uA, then {last * 1e6:.4g} uA")
-    return {"ignd_ua": 1e6 * last}
+    ripple = window_span(time, vout, end - SETTLE_WINDOW, end)
+    return {"ignd_ua": 1e6 * last, "ripple_mv": 1e3 * ripple}
 
 
 # START-UP
 
 
-def startup(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+def regulation_entry(time: np.ndarray, vout: np.ndarray) -> float:
+    """Time of the last entry into 2 % of 1.200 V, which vout must hold at the end."""
     low = VOUT_TARGET * (1 - STARTUP_BAND)
     high = VOUT_TARGET * (1 + STARTUP_BAND)
     inside = (vout >= low) & (vout <= high)
@@ -265,13 +277,29 @@ def startup(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, fl
 
     outside = np.flatnonzero(~inside)
     if outside.size == 0:
-        entry = float(time[0])
-    else:
-        k = int(outside[-1])
-        edge = high if vout[k] > high else low
-        entry = crossing(time[k], time[k + 1], vout[k], vout[k + 1], edge)
+        return float(time[0])
+    k = int(outside[-1])
+    edge = high if vout[k] > high else low
+    return crossing(time[k], time[k + 1], vout[k], vout[k + 1], edge)
 
-    settle = max(0.0, entry - ramp_end(time, vin))
+
+def startup(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    settle = max(0.0, regulation_entry(time, vout) - ramp_end(time, vin))
+    return {"t_reg_us": settle / US, "vout_peak": float(vout.max())}
+
+
+def brownout(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    """The input starts high, dips and comes back; time is counted from its return."""
+    top = vin.max()
+    bottom = int(np.argmin(vin))
+    if top - vin[bottom] < DIP_MIN:
+        raise MeasureError(f"the input dips only {1e3 * (top - vin[bottom]):.3g} mV")
+    back = np.flatnonzero(vin[bottom:] >= top - TOP_TOLERANCE)
+    if back.size == 0:
+        raise MeasureError("the input never returns to its starting level")
+    k = bottom + int(back[0])
+    returned = crossing(time[k - 1], time[k], vin[k - 1], vin[k], top - TOP_TOLERANCE)
+    settle = max(0.0, regulation_entry(time, vout) - returned)
     return {"t_reg_us": settle / US, "vout_peak": float(vout.max())}
 
 
@@ -287,10 +315,39 @@ def core_start(time: np.ndarray, vin: np.ndarray, icore: np.ndarray) -> dict[str
 # LINE STEP
 
 
-def line_step(time: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+def edge_starts(time: np.ndarray, vin: np.ndarray) -> list[tuple[int, bool]]:
+    """Index where each input edge leaves its plateau, and whether it rises.
+
+    An edge is a crossing of the middle of the input's swing; it starts at the
+    last sample still within 1 % of the swing of the level 5 us before."""
+    low, high = vin.min(), vin.max()
+    if high - low < TOP_TOLERANCE:
+        raise MeasureError("the input never steps")
+    above = vin > (low + high) / 2
+    starts = []
+    for k in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        before = np.interp(time[k] - EDGE_LOOKBACK, time, vin)
+        near = np.flatnonzero(np.abs(vin[:k] - before) <= EDGE_TOLERANCE * (high - low))
+        starts.append((int(near[-1]) if near.size else 0, bool(above[k])))
+    return starts
+
+
+def line_step(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
     need_length(time, 2 * SETTLE_WINDOW)
-    settled = vout[time >= time[0] + SETTLE_WINDOW]
-    return {"vout_peak": float(settled.max()), "vout_dip": float(settled.min())}
+    settled = time >= time[0] + SETTLE_WINDOW
+    starts = edge_starts(time, vin)
+    if not any(rising for _, rising in starts) or all(rising for _, rising in starts):
+        raise MeasureError("the input needs both a rising and a falling edge")
+
+    lowest = {True: np.inf, False: np.inf}
+    bounds = [start for start, _ in starts] + [len(time)]
+    for (start, rising), stop in zip(starts, bounds[1:]):
+        lowest[rising] = min(lowest[rising], float(vout[start:stop].min()))
+    return {
+        "vout_peak": float(vout[settled].max()),
+        "vout_dip": lowest[False],
+        "vout_rise_dip": lowest[True],
+    }
 
 
 # COMMAND LINE
@@ -300,10 +357,11 @@ BENCHES = {
     "loop": (loop, ("frequency", "t_re", "t_im")),
     "psrr": (psrr, ("frequency", "a_re", "a_im")),
     "dropout": (dropout, ("time", "vin", "vout")),  # or v-sweep and vout
-    "iq": (iq, ("time", "ivin")),
+    "iq": (iq, ("time", "ivin", "vout")),
     "startup": (startup, ("time", "vin", "vout")),
     "core_start": (core_start, ("time", "vin", "icore")),
-    "line_step": (line_step, ("time", "vout")),
+    "brownout": (brownout, ("time", "vin", "vout")),
+    "line_step": (line_step, ("time", "vin", "vout")),
 }
 
 

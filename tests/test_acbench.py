@@ -5,6 +5,9 @@ import pytest
 from rolvo import acbench
 from rolvo.acbench import BenchError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "acbench"
+
 DECK = """rolvo test deck
 .include ../circuits/rolvo.spice
 .param vt=8 rz=4
@@ -73,23 +76,143 @@ def test_set_params_unknown_name(circuit):
         acbench.set_params(circuit, {"iload": "1m"})
 
 
-# ABSOLUTE_INCLUDES
+# OWN CELLS
+
+BENCH_CIRCUIT = ".include cells/top.spice\n.include fixture.inc\nR1 a b 1k\n"
 
 
-def test_absolute_includes(tmp_path):
-    benches = tmp_path / "benches"
-    circuit = ".include ../circuits/rolvo.spice\n.include fixture.inc\nR1 a b 1k\n"
-    result = acbench.absolute_includes(circuit, benches)
+def test_own_cells_makes_includes_absolute():
+    result = acbench.own_cells(BENCH_CIRCUIT, CASES, set())
     assert result.splitlines() == [
-        f".include {(tmp_path / 'circuits' / 'rolvo.spice').resolve()}",
-        f".include {(benches / 'fixture.inc').resolve()}",
+        f".include {CASES / 'cells' / 'top.spice'}",
+        f".include {CASES / 'fixture.inc'}",
         "R1 a b 1k",
     ]
 
 
-def test_absolute_include_kept(tmp_path):
-    circuit = f".include {(tmp_path / 'models.lib').resolve()}\nR1 a b 1k\n"
-    assert acbench.absolute_includes(circuit, Path("/elsewhere")) == circuit
+def test_own_cells_absolute_include_kept():
+    circuit = f".include {CASES / 'fixture.inc'}\nR1 a b 1k\n"
+    assert acbench.own_cells(circuit, Path("/elsewhere"), set()) == circuit
+
+
+def test_own_cells_keeps_what_the_netlist_lacks():
+    result = acbench.own_cells(BENCH_CIRCUIT, CASES, {"cell_a", "cell_b"})
+    assert result.splitlines() == [
+        f"* {CASES / 'cells' / 'top.spice'}, less the cells of the netlist",
+        ".subckt top in out",
+        "X1 in mid cell_a",
+        "X2 mid out cell_b",
+        ".ends top",
+        f".include {CASES / 'fixture.inc'}",
+        "R1 a b 1k",
+    ]
+
+
+def test_own_cells_drops_only_given_cells():
+    result = acbench.own_cells(BENCH_CIRCUIT, CASES, {"cell_b"})
+    names = [line.split()[1] for line in result.splitlines() if line.startswith(".subckt")]
+    assert names == ["cell_a", "top"]
+
+
+def test_own_cells_missing_include():
+    with pytest.raises(BenchError, match="absent.spice: no such file"):
+        acbench.own_cells(".include cells/broken.spice\n", CASES, {"cell_a"})
+
+
+# REPEATED SUBCIRCUITS
+
+
+def check_case(name: str) -> None:
+    path = CASES / name
+    acbench.check_subckts(path.read_text(), path)
+
+
+def test_deck_without_repeats_passes():
+    check_case("clean.sp")
+    path = CASES / "clean.sp"
+    sources = acbench.subckt_sources(path, path.read_text())
+    assert sources == [
+        ("cell_a", CASES / "netlist.spice"),
+        ("cell_b", CASES / "netlist.spice"),
+        ("load", CASES / "fixture.inc"),
+        ("top", path),
+    ]
+
+
+@pytest.mark.parametrize("case, name", [("inline_twice.sp", "cell_a"), ("case_twice.sp", "CELL_A")])
+def test_deck_with_repeat_refused(case, name):
+    with pytest.raises(BenchError) as error:
+        check_case(case)
+    message = str(error.value)
+    assert f"subcircuit {name} is defined twice" in message
+    assert f"in {CASES / 'cells' / 'cell_a.spice'} and in {CASES / case}" in message
+
+
+def test_deck_missing_include_fails():
+    with pytest.raises(BenchError, match=f"absent.spice: no such file, included by {CASES}"):
+        check_case("missing_include.sp")
+
+
+def test_deck_nested_missing_include_fails():
+    deck = "title\n.include cells/broken.spice\n"
+    with pytest.raises(BenchError, match="absent.spice: no such file, included by .*broken.spice"):
+        acbench.check_subckts(deck, CASES / "deck.sp")
+
+
+def test_include_cycle_fails(tmp_path):
+    (tmp_path / "a.spice").write_text(".include b.spice\n")
+    (tmp_path / "b.spice").write_text(".include a.spice\n")
+    with pytest.raises(BenchError, match="nested over 20"):
+        acbench.check_subckts("title\n.include a.spice\n", tmp_path / "deck.sp")
+
+
+def test_bench_composed_with_netlist():
+    title, circuit, control = acbench.split_deck((CASES / "bench.sp").read_text())
+    netlist = CASES / "netlist.spice"
+    given = {name for name, _ in acbench.subckt_sources(netlist)}
+    own = acbench.own_cells(circuit, CASES, given)
+    deck = acbench.compose(title, CASES / "header.spice", netlist, own, control)
+    acbench.check_subckts(deck, CASES / "run.sp")
+
+    plain = acbench.own_cells(circuit, CASES, set())
+    deck = acbench.compose(title, CASES / "header.spice", netlist, plain, control)
+    with pytest.raises(BenchError, match="subcircuit cell_a is defined twice"):
+        acbench.check_subckts(deck, CASES / "run.sp")
+
+
+# PROJECT BENCHES
+
+PROJECT_NETLIST = CASES / "project_netlist.spice"
+CELLS = {"rolvo_bias", "rolvo_ea", "rolvo_comp", "rolvo_core", "rolvo_pass", "rolvo_divider"}
+FIXTURE = {"load_200p", "code_pin", "code_pins", "reference"}
+
+
+@pytest.mark.parametrize("bench", ["loop", "psrr"])
+def test_project_bench_defines_each_cell_once(bench):
+    deck_path = ROOT / "benches" / f"{bench}.sp"
+    title, circuit, control = acbench.split_deck(deck_path.read_text())
+    given = {name for name, _ in acbench.subckt_sources(PROJECT_NETLIST)}
+    assert given == CELLS
+
+    own = acbench.own_cells(circuit, deck_path.parent, given)
+    deck = acbench.compose(title, CASES / "header.spice", PROJECT_NETLIST, own, control)
+    acbench.check_subckts(deck, CASES / "run.sp")
+    names = [name for name, _ in acbench.subckt_sources(CASES / "run.sp", deck)]
+    assert sorted(names) == sorted(CELLS | FIXTURE | {"rolvo"})
+
+    plain = acbench.own_cells(circuit, deck_path.parent, set())
+    deck = acbench.compose(title, CASES / "header.spice", PROJECT_NETLIST, plain, control)
+    with pytest.raises(BenchError, match="subcircuit rolvo_bias is defined twice"):
+        acbench.check_subckts(deck, CASES / "run.sp")
+
+
+def test_run_bench_refuses_before_simulating(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(acbench.kit, "run_deck", lambda *args: runs.append(args))
+    header = CASES / "rolvo_header.spice"
+    with pytest.raises(BenchError, match=f"subcircuit rolvo is defined twice, in {header}"):
+        acbench.run_bench("psrr", tmp_path, header, PROJECT_NETLIST, {})
+    assert runs == []
 
 
 # NODESETS

@@ -255,7 +255,7 @@ def test_iq_time_weighted():
     ripple = np.resize([0.0, 1e-6, 0.0, -1e-6], knots.size)
     ivin = 30e-6 + np.interp(time, knots, ripple)
     assert ivin[time >= 30 * US].mean() > 30.3e-6
-    assert measure.iq(time, ivin)["ignd_ua"] == pytest.approx(30.0, abs=1e-6)
+    assert measure.iq(time, ivin, flat(time))["ignd_ua"] == pytest.approx(30.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("slope_per_us, settled", [(0.0015, True), (0.003, False)])
@@ -265,23 +265,64 @@ def test_iq_drift(slope_per_us, settled):
     ivin = 30e-6 * (1 + slope_per_us * time / US)
     if settled:
         expected = 30 * (1 + slope_per_us * 35)
-        assert measure.iq(time, ivin)["ignd_ua"] == pytest.approx(expected, abs=1e-6)
+        assert measure.iq(time, ivin, flat(time))["ignd_ua"] == pytest.approx(expected, abs=1e-6)
     else:
         with pytest.raises(MeasureError, match="settled"):
-            measure.iq(time, ivin)
+            measure.iq(time, ivin, flat(time))
 
 
 def test_iq_not_settled():
     time = np.linspace(0, 30 * US, 301)
     ivin = 30e-6 * (1 + np.exp(-time / (10 * US)))
     with pytest.raises(MeasureError, match="settled"):
-        measure.iq(time, ivin)
+        measure.iq(time, ivin, flat(time))
 
 
 def test_iq_short_record():
     time = np.linspace(0, 15 * US, 151)
     with pytest.raises(MeasureError, match="long"):
-        measure.iq(time, np.full_like(time, 30e-6))
+        measure.iq(time, np.full_like(time, 30e-6), flat(time))
+
+
+def test_iq_ripple_of_sine():
+    # 150 kHz, 0.3 mV amplitude: 1.5 periods in the last 10 us
+    time = np.linspace(0, 40 * US, 4001)
+    vout = 1.2 + 0.3e-3 * np.sin(2 * np.pi * 150e3 * time)
+    values = measure.iq(time, np.full_like(time, 30e-6), vout)
+    assert values["ripple_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert values["ignd_ua"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_iq_ripple_before_window():
+    # 5 mV of ringing that stops at 28 us, before the last 10 us
+    time = np.linspace(0, 40 * US, 4001)
+    ringing = 5e-3 * np.sin(2 * np.pi * 150e3 * time)
+    vout = 1.2 + np.where(time < 28 * US, ringing, 0.0)
+    assert np.ptp(vout) > 9e-3
+    ripple = measure.iq(time, np.full_like(time, 30e-6), vout)["ripple_mv"]
+    assert ripple == pytest.approx(0.0, abs=1e-9)
+
+
+def test_iq_ripple_window_edge():
+    # 2 mV at 29.9 us falls to 1.2 V at 30.1 us; the window from 30 us sees 1 mV of it
+    time = np.linspace(0, 40 * US, 401)
+    vout = np.interp(time, [0, 29.9 * US, 30.1 * US, 40 * US], [1.202, 1.202, 1.2, 1.2])
+    ripple = measure.iq(time, np.full_like(time, 30e-6), vout)["ripple_mv"]
+    assert ripple == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("peak_us, dip_us", [(32, 36), (36, 32)])
+def test_iq_ripple_peak_and_dip(peak_us, dip_us):
+    time = np.linspace(0, 40 * US, 4001)
+    vout = np.full_like(time, 1.2)
+    vout[np.argmin(np.abs(time - peak_us * US))] += 0.5e-3
+    vout[np.argmin(np.abs(time - dip_us * US))] -= 0.2e-3
+    ripple = measure.iq(time, np.full_like(time, 30e-6), vout)["ripple_mv"]
+    assert ripple == pytest.approx(0.7, abs=1e-9)
+
+
+def flat(time):
+    return np.full_like(time, 1.2)
 
 
 # START-UP
@@ -346,37 +387,131 @@ def test_core_start_window_before_ramp_end():
         measure.core_start(time, vin, np.full_like(time, 4e-6))
 
 
+# BROWN-OUT
+
+
+def brownout_record(dip=1.0, back_us=60.0, settle_us=30.0, peak=1.25, trough=0.9):
+    """Input 3.3 V, dip for 20 us from 10 us, back at back_us. vout sags to
+    trough in the dip, rises to peak 5 us after the return and settles into
+    1.200 V settle_us after the return."""
+    time = np.linspace(0, 200 * US, 20001)
+    vin = np.interp(time, np.array([0, 10, 11, back_us - 1, back_us, 200]) * US,
+                    [3.3, 3.3, dip, dip, 3.3, 3.3])
+    knots = [(0, 1.2), (11, 1.2), (15, trough), (back_us, trough), (back_us + 5, peak),
+             (back_us + settle_us - 1, 1.23), (back_us + settle_us, 1.2), (200, 1.2)]
+    vout = np.interp(time, [k * US for k, _ in knots], [v for _, v in knots])
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("settle_us, peak", [(30.0, 1.25), (70.0, 1.4)])
+def test_brownout_known_answer(settle_us, peak):
+    time, vin, vout = brownout_record(settle_us=settle_us, peak=peak)
+    values = measure.brownout(time, vin, vout)
+    # 1.224 V (the 2 % edge) is crossed a fifth of the way down the last 1 us slope
+    assert values["t_reg_us"] == pytest.approx(settle_us - 1 + 0.2, abs=0.02)
+    assert values["vout_peak"] == pytest.approx(peak, abs=1e-3)
+
+
+def test_brownout_settled_before_return():
+    time, vin, vout = brownout_record(trough=1.19, peak=1.21, settle_us=3.0)
+    vout = np.minimum(vout, 1.21)
+    values = measure.brownout(time, vin, vout)
+    assert values["t_reg_us"] == 0.0
+    assert values["vout_peak"] == pytest.approx(1.21, abs=1e-3)
+
+
+def test_brownout_without_dip():
+    time = np.linspace(0, 100 * US, 1001)
+    with pytest.raises(MeasureError, match="dips only"):
+        measure.brownout(time, np.full_like(time, 3.3), np.full_like(time, 1.2))
+
+
+def test_brownout_never_returns():
+    time, vin, vout = brownout_record()
+    vin[time > 40 * US] = np.minimum(vin[time > 40 * US], 3.0)
+    with pytest.raises(MeasureError, match="never returns"):
+        measure.brownout(time, vin, vout)
+
+
+def test_brownout_out_of_regulation_at_end():
+    time, vin, vout = brownout_record()
+    vout[-50:] = 1.3
+    with pytest.raises(MeasureError, match="outside"):
+        measure.brownout(time, vin, vout)
+
+
 # LINE STEP
 
 
-def test_line_step():
-    time = np.linspace(0, 50 * US, 5001)
-    knots = [(0, 0), (8, 1.2), (20, 1.2), (21, 1.23), (24, 1.2)]
-    knots += [(30, 1.2), (35, 1.18), (38, 1.2), (50, 1.2)]
-    vout = np.interp(time, [k * US for k, _ in knots], [v for _, v in knots])
-    values = measure.line_step(time, vout)
-    assert values["vout_peak"] == pytest.approx(1.23)
-    assert values["vout_dip"] == pytest.approx(1.18)
+def line_record(levels, dips_mv, peak_mv=0.0):
+    """Input plateaus of 20 us with 1 us edges from 10 us on. vout sits at
+    1.2 V and dips by dips_mv[n] in a triangle that begins 0.3 us into edge n,
+    before the input crosses the middle of its swing; peak_mv lifts vout 5 us
+    after the first edge."""
+    time = np.linspace(0, (10 + 21 * (len(levels) - 1) + 20) * US, 20001)
+    knots_t, knots_v, t = [0.0], [levels[0]], 10 * US
+    vout = np.full_like(time, 1.2)
+    for level, dip in zip(levels[1:], dips_mv):
+        knots_t += [t, t + 1 * US]
+        knots_v += [knots_v[-1], level]
+        vout -= 1e-3 * dip * np.interp(time, [t + 0.2 * US, t + 0.3 * US, t + 0.4 * US], [0, 1, 0])
+        t += 21 * US
+    knots_t.append(time[-1])
+    knots_v.append(levels[-1])
+    vin = np.interp(time, knots_t, knots_v)
+    vout += 1e-3 * peak_mv * np.interp(time, [14 * US, 15 * US, 16 * US], [0, 1, 0])
+    return time, vin, vout
+
+
+@pytest.mark.parametrize(
+    "levels, dips, fall_dip, rise_dip",
+    [
+        ((1.6, 3.3, 1.6, 3.3), (30, 60, 45), 1.14, 1.155),
+        ((1.6, 3.3, 1.6, 3.3), (60, 30, 45), 1.17, 1.14),
+        ((3.3, 1.6, 3.3), (40, 20), 1.16, 1.18),
+    ],
+)
+def test_line_step_edges(levels, dips, fall_dip, rise_dip):
+    time, vin, vout = line_record(levels, dips, peak_mv=80)
+    values = measure.line_step(time, vin, vout)
+    assert values["vout_dip"] == pytest.approx(fall_dip, abs=1e-3)
+    assert values["vout_rise_dip"] == pytest.approx(rise_dip, abs=1e-3)
+    assert values["vout_peak"] == pytest.approx(1.28, abs=1e-3)
+
+
+def test_line_step_needs_both_edges():
+    time, vin, vout = line_record((1.6, 3.3), (30,))
+    with pytest.raises(MeasureError, match="both"):
+        measure.line_step(time, vin, vout)
+
+
+def test_line_step_flat_input():
+    time = np.linspace(0, 50 * US, 501)
+    with pytest.raises(MeasureError, match="never steps"):
+        measure.line_step(time, np.full_like(time, 1.8), np.full_like(time, 1.2))
 
 
 def test_line_step_short_record():
     time = np.linspace(0, 15 * US, 151)
     with pytest.raises(MeasureError, match="long"):
-        measure.line_step(time, np.full_like(time, 1.2))
+        measure.line_step(time, np.linspace(1.6, 3.3, 151), np.full_like(time, 1.2))
 
 
 # COMMAND LINE
 
 
+IQ_NAMES = ["time", "ivin", "vout"]
+
+
 def iq_columns():
     time = np.linspace(0, 40 * US, 401)
-    return time, np.full_like(time, 25e-6)
+    return time, np.full_like(time, 25e-6), np.full_like(time, 1.2)
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    write_dat(tmp_path, "iq", IQ_NAMES, *iq_columns())
     assert measure.main(["iq", "--dir", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.splitlines() == ["ignd_ua = 25"]
+    assert capsys.readouterr().out.splitlines() == ["ignd_ua = 25", "ripple_mv = 0"]
 
 
 def test_main_missing_file(tmp_path, capsys):
@@ -386,13 +521,21 @@ def test_main_missing_file(tmp_path, capsys):
 
 
 def test_main_missing_column(tmp_path, capsys):
-    write_dat(tmp_path, "iq", ["time", "iin"], *iq_columns())
+    write_dat(tmp_path, "iq", ["time", "iin", "vout"], *iq_columns())
     assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
     assert "missing column ivin" in capsys.readouterr().err
 
 
+def test_main_missing_vout(tmp_path, capsys):
+    time, ivin, _ = iq_columns()
+    write_dat(tmp_path, "iq", ["time", "ivin"], time, ivin)
+    assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
+    error = capsys.readouterr()
+    assert "missing column vout" in error.err and error.out == ""
+
+
 def test_main_garbled_line(tmp_path, capsys):
-    path = write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    path = write_dat(tmp_path, "iq", IQ_NAMES, *iq_columns())
     lines = path.read_text().splitlines()
     lines[200] = lines[200].replace("e-05", "e-O5")
     path.write_text("\n".join(lines) + "\n")
@@ -401,37 +544,37 @@ def test_main_garbled_line(tmp_path, capsys):
 
 
 def test_main_short_line(tmp_path, capsys):
-    path = write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    path = write_dat(tmp_path, "iq", IQ_NAMES, *iq_columns())
     path.write_text(path.read_text() + "4.1e-05\n")
     assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
-    assert "1 values under 2 names" in capsys.readouterr().err
+    assert "1 values under 3 names" in capsys.readouterr().err
 
 
 def test_main_nan(tmp_path, capsys):
-    time, ivin = iq_columns()
+    time, ivin, vout = iq_columns()
     ivin[300] = np.nan
-    write_dat(tmp_path, "iq", ["time", "ivin"], time, ivin)
+    write_dat(tmp_path, "iq", IQ_NAMES, time, ivin, vout)
     assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
     assert "not finite" in capsys.readouterr().err
 
 
 def test_main_too_few_rows(tmp_path, capsys):
-    time, ivin = iq_columns()
-    write_dat(tmp_path, "iq", ["time", "ivin"], time[:5], ivin[:5])
+    time, ivin, vout = iq_columns()
+    write_dat(tmp_path, "iq", IQ_NAMES, time[:5], ivin[:5], vout[:5])
     assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
     assert "5 rows" in capsys.readouterr().err
 
 
 def test_main_time_not_increasing(tmp_path, capsys):
-    time, ivin = iq_columns()
+    time, ivin, vout = iq_columns()
     time[100] = time[99]
-    write_dat(tmp_path, "iq", ["time", "ivin"], time, ivin)
+    write_dat(tmp_path, "iq", IQ_NAMES, time, ivin, vout)
     assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
     assert "time is not increasing" in capsys.readouterr().err
 
 
 def test_main_no_header(tmp_path, capsys):
-    path = write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    path = write_dat(tmp_path, "iq", IQ_NAMES, *iq_columns())
     path.write_text(path.read_text().split("\n", 1)[1])
     assert measure.main(["iq", "--dir", str(tmp_path)]) != 0
     assert "no header" in capsys.readouterr().err
@@ -450,10 +593,10 @@ def run_module(bench, folder):
 
 
 def test_module_reads_signoff_dir(tmp_path):
-    write_dat(tmp_path, "iq", ["time", "ivin"], *iq_columns())
+    write_dat(tmp_path, "iq", IQ_NAMES, *iq_columns())
     result = run_module("iq", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "ignd_ua = 25\n"
+    assert result.stdout == "ignd_ua = 25\nripple_mv = 0\n"
 
 
 def test_module_fails_on_missing_file(tmp_path):

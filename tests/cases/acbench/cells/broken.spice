@@ -1,0 +1,2 @@
+.include cell_a.spice
+.include absent.spice

@@ -1,0 +1,4 @@
+.subckt cell_b in out
+R1 in out 2k
+C1 out 0 1p
+.ends cell_b

@@ -1,0 +1,3 @@
+* test corner
+.temp 27
+.param vdd=1.8
