@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review-startup plots clean
+.PHONY: all gmid test signoff check review-startup crossings plots clean
 
 # MAIN JOB: the typical load step and its table
 all: $(VENV)/done
@@ -29,7 +29,7 @@ signoff: $(VENV)/done
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: gmid test signoff
+check: gmid test layout rules signoff
 
 # Outside CI: start-up at fast_hot for ramps of 1 to 10 us (design review R3)
 review-startup: $(VENV)/done
@@ -37,9 +37,38 @@ review-startup: $(VENV)/done
 	  signoff sim signoff/rolvo.toml startup --corner fast_hot --at ramp=$$ramp || exit 1; \
 	done
 
+# Outside CI: each block's shortest bench at the crossings of the corner ranges.
+# The configuration is written into build/, where CI never runs it.
+CROSSINGS := slow_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_low
+crossings: $(VENV)/done
+	mkdir -p build
+	printf '%s\n' 'include = "signoff/rolvo.toml"' \
+	  '[[corner]]' 'name = "ff_hot_low"' 'process = "ff"' 'vdd = 1.6' 'temp = 105' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ss_cold_bcs"' 'process = "ss"' 'vdd = 1.6' 'temp = -40' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	  '[[corner]]' 'name = "ff_hot_wcs"' 'process = "ff"' 'vdd = 3.3' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  '[[corner]]' 'name = "ss_hot_low"' 'process = "ss"' 'vdd = 1.6' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	  > build/crossings.toml
+	signoff sim build/crossings.toml core_start trim_switches loop iq line_step brownout dropout \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+	cat build/crossings/spec/table.md
+
 # Main curves from the last full run of signoff/rolvo.toml
 plots: $(VENV)/done
 	$(PYTHON) -m rolvo.plots build/signoff/rolvo/spec doc/plots
+
+# Drawn core from its netlist, with the kit's PCells (needs klayout and PDK_ROOT)
+.PHONY: layout layout-plot
+layout: $(VENV)/done
+	$(PYTHON) layout/rolvo_core.py build/layout
+
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	  -rd gds=build/layout/rolvo_core.gds -rd png=doc/plots/rolvo_core_layout.png -r layout/plot.py
+
+# The project's own layout rules (LU.b, wide-metal spacing) on the drawn core
+.PHONY: rules
+rules: layout
+	$(PYTHON) -m rolvo.rules build/layout/rolvo_core.gds --cell rolvo_core
 
 clean:
 	rm -rf build
