@@ -53,14 +53,12 @@ XMI2N clamp_n rel_b vss vss sg13_hv_nmos w=1u l=0.6u
 XMI2S relsrc pdelay vin vin sg13_hv_pmos w=2u l=0.5u
 
 * UNDER-VOLTAGE RE-ARM
-* Below VIN = VREF/0.8 (1.25 V) the divider tap falls under vref, XMUA outruns
-* XMUB and uvlo rises, which empties Crel: the clamp holds the gate at VIN and
-* lets go only a whole delay after VIN is back. At light load the output leaves
-* regulation only below about 1.21 V, so no lower input leaves the gate at its
-* floor unclamped, while the dropout point at 10 mA (1.26 V and up at
-* slow_cold) stays the pass device's. The comparison needs no bias current, so
-* it acts while the bias fades; below that rel follows VIN down and stays
-* under the inverter's threshold.
+* Below VIN = VREF/0.75 (1.33 V) the divider tap falls under vref, XMUA outruns
+* XMUB and uvlo rises, which clamps the gate and empties Crel: the clamp lets go
+* only a whole delay after VIN is back. At 10 mA the gate reaches its floor by
+* VIN = 1.3 V, so every lower input re-arms; the dropout point at 10 mA is then
+* this threshold, about 160 mV above the output. The comparison needs no bias
+* current, so it acts while the bias fades; below that rel follows VIN down.
 XRUV1 vin uvt1 vss rhigh w=0.5u l=100u       ; 0.27 MOhm a unit
 XRUV2 uvt1 uvtap vss rhigh w=0.5u l=100u
 XRUV3 uvtap uvb1 vss rhigh w=0.5u l=100u
@@ -68,9 +66,7 @@ XRUV4 uvb1 uvb2 vss rhigh w=0.5u l=100u
 XRUV5 uvb2 uvb3 vss rhigh w=0.5u l=100u
 XRUV6 uvb3 uvb4 vss rhigh w=0.5u l=100u
 XRUV7 uvb4 uvb5 vss rhigh w=0.5u l=100u
-XRUV8 uvb5 uvb6 vss rhigh w=0.5u l=100u
-XRUV9 uvb6 uvb7 vss rhigh w=0.5u l=100u
-XRUV10 uvb7 vss vss rhigh w=0.5u l=100u
+XRUV8 uvb5 vss vss rhigh w=0.5u l=100u
 XMUA uvmir vref vss vss sg13_hv_nmos w=0.3u l=10u  ; 0.1 to 0.6 uA at vgs 1 V
 XMUB uvlo uvtap vss vss sg13_hv_nmos w=0.3u l=10u
 XMUP uvmir uvmir vin vin sg13_hv_pmos w=2u l=2u
@@ -95,10 +91,26 @@ XMSD pslew pslew vin vin sg13_hv_pmos w=1u l=1u
 XMPU gate pslew vin vin sg13_hv_pmos w=14u l=1u
 XCSLEW pslew vss cap_cmim w=36u l=36u      ; 2 pF
 
+* After any fall pslew would stay above VIN and recover at 25 nA, about 100 us,
+* with the pull-up dead meanwhile. On a fast fall XMPSR pulls it down with the
+* pull-down's current at about three quarters of Cslew*dVIN/dt, short of the
+* full rate so that a mismatched die seldom drives it below its rest. XMSM copies XMSD's
+* current against 50 nA: while pslew sits more than about 25 mV above its
+* rest, pready is low and XMSR lets 0.25 uA (XMSL) pull pslew down, which
+* tracks falls up to 0.12 V/us. The restore is slow on purpose, since the
+* drawn core's pready lags by about 1 us and a stronger pull overshot pslew,
+* which the pull-up then copied into the gate.
+XMSM pready pslew vin vin sg13_hv_pmos w=4u l=1u    ; 100 nA at rest
+XMSB pready nbias vss vss sg13_hv_nmos w=1u l=4u     ; 1/40 unit, 50 nA
+XMSIP pgo pready vin vin sg13_hv_pmos w=0.5u l=1u
+XMSIN pgo pready vss vss sg13_hv_nmos w=0.5u l=1u
+XMSR pslew pgo slim vss sg13_hv_nmos w=1u l=1u
+XMSL slim nbias vss vss sg13_hv_nmos w=5u l=4u      ; 1/8 unit, 0.25 uA
+
 * LINE-STEP PULL-DOWN
 * On a fast VIN fall the gate must follow VIN down, but the tail alone pulls it
 * at only I_tail/(Cc + Cgd). Cfall pulls afall down with VIN, so XMFA conducts
-* Cfall*dVIN/dt, which is mirrored 4x and again 4x into the gate. afall is held
+* Cfall*dVIN/dt, which is mirrored 4x and again 4.5x into the gate. afall is held
 * from ground (two diodes under vbfall, XMFR below it), never from vout: a
 * diode run from vout let a rising vout draw more current through Cfall, which
 * is positive feedback once the gain passes Cc. XMFR also restores afall after
@@ -119,11 +131,7 @@ XMFD pfall pfall vin vin sg13_hv_pmos w=4u l=1u
 XMFC nfall pfall vin vin sg13_hv_pmos w=16u l=1u
 XMFL nfall nbias vss vss sg13_hv_nmos w=12u l=4u    ; 0.6 uA bleed
 XMFN nfall nfall vss vss sg13_hv_nmos w=4u l=1u
-XMPDN gate nfall vss vss sg13_hv_nmos w=16u l=1u
-
-* XMPSR pulls pslew down with VIN at about three quarters of Cslew*dVIN/dt. Left
-* alone, pslew stays above VIN after a fall and recovers at 25 nA, so the
-* pull-up would be dead on a return within about 100 us.
+XMPDN gate nfall vss vss sg13_hv_nmos w=18u l=1u    ; 4x gave 1.072 V at slow_cold, drawn
 XMPSR pslew nfall vss vss sg13_hv_nmos w=1.6u l=1u
 
 .ends rolvo_ea

@@ -33,7 +33,7 @@ GROUPS = [
         ["xbias.xmk", "xea.xmrs", "xea.xmss", "xea.xmi1n", "xea.xmi2n", "xea.xmrst", "xea.xmuc",
          "xea.xmua", "xea.xmub", "xcomp.xin0", "xcomp.xon0", "xcomp.xin1", "xcomp.xon1",
          "xcomp.xin2", "xcomp.xon2", "xea.xmfb1", "xea.xmfb2", "xea.xmfa", "xea.xmfr",
-         "xea.xmfl", "xea.xmfn", "xea.xmpsr", "xea.xmpdn"],
+         "xea.xmfl", "xea.xmfn", "xea.xmsb", "xea.xmsin", "xea.xmsr", "xea.xmsl", "xea.xmpsr", "xea.xmpdn"],
     ]),
     ("tail", "vss", [
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(1, 6)] + ["~xea.xmt1"],
@@ -51,7 +51,7 @@ GROUPS = [
     ]),
     ("pmisc", "vin", [
         ["xbias.xmpd", "xbias.xmpm", "xea.xmrd", "xea.xmrc", "xea.xmsd", "xea.xmpu",
-         "xea.xmcl", "xea.xmih", "xea.xmi1p", "xea.xmi2p", "xea.xmi2s", "xea.xmup", "xea.xmuq",
+         "xea.xmcl", "xea.xmih", "xea.xmi1p", "xea.xmi2p", "xea.xmi2s", "xea.xmsm", "xea.xmsip", "xea.xmup", "xea.xmuq",
          "xcomp.xip0", "xcomp.xop0", "xcomp.xip1", "xcomp.xop1", "xcomp.xip2", "xcomp.xop2",
          "xea.xmfb", "xea.xmfd", "xea.xmfc"],
     ]),
@@ -64,7 +64,7 @@ GROUPS = [
         ["xcomp.xsw0", "xcomp.xsw1", "xcomp.xsw2"],
     ]),
     ("divider", "vss", [
-        ["~xea.xruv1"] + [f"xea.xruv{k}" for k in range(1, 11)] + ["~xea.xruv1"],
+        ["~xea.xruv1"] + [f"xea.xruv{k}" for k in range(1, 9)] + ["~xea.xruv1"],
     ]),
 ]
 SIDE_GROUPS = {"divider"}  # beside the small MIMs, not in the stack

@@ -25,9 +25,8 @@ TOP_TOLERANCE = 1e-3  # V
 SETTLE_WINDOW = 10 * US
 SETTLE_TOLERANCE = 0.02
 STARTUP_BAND = 0.02
-EDGE_LOOKBACK = 5 * US
 DIP_MIN = 0.1  # V
-EDGE_TOLERANCE = 0.01  # of the input swing
+EDGE_STILL = 1e-6  # V a sample, the input on a plateau
 
 
 class MeasureError(ValueError):
@@ -318,17 +317,19 @@ def core_start(time: np.ndarray, vin: np.ndarray, icore: np.ndarray) -> dict[str
 def edge_starts(time: np.ndarray, vin: np.ndarray) -> list[tuple[int, bool]]:
     """Index where each input edge leaves its plateau, and whether it rises.
 
-    An edge is a crossing of the middle of the input's swing; it starts at the
-    last sample still within 1 % of the swing of the level 5 us before."""
+    An edge is a crossing of the middle of the input's swing; it starts where
+    the input, walked back from the crossing, stops moving in the edge's
+    direction."""
     low, high = vin.min(), vin.max()
     if high - low < TOP_TOLERANCE:
         raise MeasureError("the input never steps")
     above = vin > (low + high) / 2
     starts = []
     for k in np.flatnonzero(above[1:] != above[:-1]) + 1:
-        before = np.interp(time[k] - EDGE_LOOKBACK, time, vin)
-        near = np.flatnonzero(np.abs(vin[:k] - before) <= EDGE_TOLERANCE * (high - low))
-        starts.append((int(near[-1]) if near.size else 0, bool(above[k])))
+        rising = bool(above[k])
+        step = np.diff(vin[:k]) if rising else -np.diff(vin[:k])
+        still = np.flatnonzero(step <= EDGE_STILL)
+        starts.append((int(still[-1]) + 1 if still.size else 0, rising))
     return starts
 
 

@@ -479,6 +479,21 @@ def test_line_step_edges(levels, dips, fall_dip, rise_dip):
     assert values["vout_peak"] == pytest.approx(1.28, abs=1e-3)
 
 
+def test_line_step_short_dip_and_slow_fall():
+    """A fall with a rise 1 us after it, then a slow fall; each dip belongs to
+    the edge it follows, however close the edges are."""
+    knots = [(0, 3.3), (20, 3.3), (21, 1.6), (22, 1.6), (23, 3.3), (40, 3.3),
+             (74, 1.6), (94, 1.6), (95, 3.3), (120, 3.3)]
+    time = np.linspace(0, 120 * US, 24001)
+    vin = np.interp(time, [k * US for k, _ in knots], [v for _, v in knots])
+    vout = np.full_like(time, 1.2)
+    for at_us, depth in ((21.5, 0.05), (23.2, 0.09), (60.0, 0.02), (95.5, 0.07)):
+        vout -= depth * np.interp(time, np.array([at_us - 0.1, at_us, at_us + 0.1]) * US, [0, 1, 0])
+    values = measure.line_step(time, vin, vout)
+    assert values["vout_dip"] == pytest.approx(1.15, abs=1e-3)
+    assert values["vout_rise_dip"] == pytest.approx(1.11, abs=1e-3)
+
+
 def test_line_step_needs_both_edges():
     time, vin, vout = line_record((1.6, 3.3), (30,))
     with pytest.raises(MeasureError, match="both"):
