@@ -6,8 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all gmid test signoff check review-startup crossings plots clean
 
-# MAIN JOB: the typical load step and its table
-all: $(VENV)/done
+# MAIN JOB: the typical load step and its table, on the drawn core
+all: layout
 	signoff sim signoff/rolvo.toml load_step --corner tt
 	cat build/signoff/rolvo.sim.load_step/spec/table.md
 

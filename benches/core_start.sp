@@ -20,7 +20,7 @@ Rload vout 0 1.2k
 Rfb vref fb 17k
 
 .csparam tstop={ramp + 50u}
-.csparam tmax={min(ramp/100, 200n)}
+.csparam tmax={min(ramp/10, 200n)}
 
 .control
 set wr_singlescale

@@ -12,7 +12,7 @@ Xcl vout 0 load_200p
 Rload vout 0 1.2k
 
 .csparam tstop={ramp + 200u}
-.csparam tmax={min(ramp/100, 200n)}
+.csparam tmax={min(ramp/10, 200n)}
 
 .control
 set wr_singlescale
