@@ -49,7 +49,7 @@ crossings: $(VENV)/done
 	  '[[corner]]' 'name = "ss_hot_low"' 'process = "ss"' 'vdd = 1.6' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
 	  > build/crossings.toml
 	signoff sim build/crossings.toml core_start trim_switches loop iq line_step brownout dropout \
-	  --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
 # Main curves from the last full run of signoff/rolvo.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through, with its severity, the fix now in the design and the test or run that covers it. Figures come from the schematic (no block is drawn yet) and name the run that made them.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case that they worked through, with its severity, the fix now in the design and the test or run that covers it. Figures name the run that made them. Unless a line says otherwise they come from the CI run ``signoff run signoff/rolvo.toml``, where the core (bias, amplifier, comp) is simulated from its extracted layout and the pass device and divider from their schematics.
 
 Findings of the first review
 ----------------------------
@@ -24,17 +24,17 @@ Findings of the first review
      - A pass device sized at −40 °C carries only 4 to 6 mA at ss, 105 °C and VIN 1.476 V, so dropout is about 400 mV.
      - blocks dropout at 105 °C
      - Sized at ss, 105 °C with the 0.55 V gate floor: 2.75 mA per mm there, so 6 mm (a 1.6 times margin) at L 0.5 µm.
-     - ``dropout`` at slow_cold, −40 and 105 °C, with 30 mismatch samples, in CI: 86.4 mV at −40 °C, 101.8 mV at 105 °C, 105.1 mV worst sample.
+     - ``dropout`` at slow_cold, −40 and 105 °C, with 30 mismatch samples, in CI. The pass device alone reaches 86.4 mV at −40 °C and 101.8 mV at 105 °C (schematic, before the under-voltage re-arm). With the re-arm at 1.33 V the 2 % point is the re-arm's: 117.1 and 129.2 mV, 152.8 mV in the worst sample.
    * - R3
      - A clamp released when the tail starts lets a 1 µs ramp couple the gate down through Cc, and VOUT peaks near 1.5 V (tt) and 2.3 V (fast_hot).
      - blocks startup_peak at ramp 1u
      - The clamp lets go only after a delay: 50 nA into 2 pF up to a skewed inverter, latched once released. The delay is 14.9 µs after the bias starts at fast_hot and 46 µs at slow_cold.
-     - ``startup`` at 1 µs and 1 ms at every corner in CI (peak 1.2007 V at fast_hot, 1 µs). Outside CI, ``make review-startup``: ramps of 1, 2, 3, 5 and 10 µs at fast_hot all peak at 1.2007 V, with release 14.9 µs after the bias starts in each.
+     - ``startup`` at 1 µs and 1 ms at every corner in CI: peak 1.2027 V (fast_hot, 1 ms), in regulation 62.8 µs after a 1 µs ramp at slow_cold. Over 30 mismatch samples at slow_cold and 1 µs the worst is 75.5 µs and 1.2079 V (own rows). Outside CI, ``make review-startup`` on the schematic before the core was drawn: ramps of 1, 2, 3, 5 and 10 µs at fast_hot all peaked at 1.2007 V, with release 14.9 µs after the bias starts in each.
    * - R4
      - At slow_cold gm1 falls to 0.92 of typical while Cc rises 10 %, and PSRR at 100 kHz falls to 20 to 21 dB.
      - about 1 dB on psrr_100k
      - The tail was raised from 16 to 20 µA (10 bias units), which lifted the crossover at slow_cold from 1.23 to 1.56 MHz and PSRR at 100 kHz from 21.3 to 22.8 dB.
-     - ``psrr`` and ``loop`` at every corner in CI: 22.8 dB at slow_cold; unity-gain frequency at 1 mA 1.56 MHz (slow_cold), 1.89 MHz (tt), 2.31 MHz (fast_hot).
+     - ``psrr`` and ``loop`` at every corner in CI: 23.0 dB at slow_cold, 22.6 dB in the worst of 30 mismatch samples there. The unity-gain frequency at 1 mA is 1.57 MHz (slow_cold), 1.90 MHz (tt) and 2.33 MHz (fast_hot), from the loop command's log of the same run.
    * - R5
      - A plain binary search stops a whole step off, and a die beyond the range ends silently at code 0 or 15.
      - erodes the trimmed margin
@@ -49,7 +49,7 @@ Findings of the first review
      - A core drawn only for its own configuration would leave phase margin, PSRR and trimmed output on the schematic.
      - blocks rows on the extracted core
      - ``rolvo_core`` is a leaf cell of ``signoff/rolvo.toml`` from the start, and the small-signal benches take the core from the sign-off netlist.
-     - Not built yet: the layout (``layout-rolvo_core`` in ``signoff/pending``).
+     - The core is drawn and carries its ``layout`` key in ``signoff/rolvo.toml``. Every deck of the CI run includes ``rolvo_core, extracted by Magic``, and the report notes only the pass device and the divider as simulated from their netlists.
    * - R8
      - Signed figures fail a lone max by being negative; dropout against 1.200 V and a resistive load misstate the row.
      - blocks startup_time and dropout
@@ -59,7 +59,7 @@ Findings of the first review
      - Dropping one substrate tie leaves every N+ area within 20 µm of another, so the kit's deck stays clean.
      - the layout fault could escape
      - The layout fault leaves out every tie of the NMOS guard ring.
-     - Not built yet: ``fault-nmos-ring-ties`` in ``signoff/pending``.
+     - The faults check of ``signoff/rolvo_core.toml`` applies ``tests/faults/nmos_ring_ties.patch``, which draws the bias group's ring without Activ, pSD and contacts. On a scratch copy the kit's DRC flagged LU.b on all 14 devices of the group, and ``rolvo/rules.py`` gave a worst distance of 47.56 µm against 20 µm. In CI both entries catch it. The clean core's worst LU.b distance is 14.90 µm.
    * - R10
      - 200 pF needs 24 MIM devices, 133,000 µm², and gives 180 pF at the best-case corner.
      - minor
@@ -76,28 +76,28 @@ Switch resistance for R1, from ``signoff run signoff/rolvo.toml``, bench ``trim_
      - VT 8
      - VT 15
      - RZ 0
-     - RZ 4
+     - RZ 3
      - RZ 7
    * - tt
      - 47.8 Ω
      - 47.7 Ω
      - none on
      - 19.0 Ω
-     - 19.0 Ω
+     - 19.4 Ω
      - none on
    * - slow_cold
      - 52.9 Ω
      - 52.8 Ω
      - none on
      - 21.1 Ω
-     - 21.1 Ω
+     - 21.6 Ω
      - none on
    * - fast_hot
      - 45.0 Ω
      - 45.0 Ω
      - none on
      - 17.9 Ω
-     - 17.9 Ω
+     - 18.2 Ω
      - none on
 
 Case of the second review
@@ -118,12 +118,212 @@ Case of the second review
      - A line-step pull-up in the error amplifier: a 25 nA PMOS diode whose gate node is held by 2 pF, mirrored 20 times into the gate, sources about 40 pF times the VIN slope during a fast rise and 0.5 µA at rest.
      - Bench ``line_step`` in CI, own row line_peak (at most 1.32 V) at every corner and at 0.2 and 10 mA: worst 1.287 V at slow_cold, 0.2 mA. The same runs with the pull-up taken out of a copy of the netlist peak at 1.514 V (tt, 0.2 mA), 1.484 V (tt, 10 mA), 1.819 V (slow_cold, 0.2 mA) and 1.354 V (fast_hot, 0.2 mA), which confirms the case. At half its present strength the pull-up still reached 1.3198 V at slow_cold.
 
-The same bench also steps VIN back down from 3.3 to 1.6 V in 1 µs. There the gate lags above its new level until the amplifier pulls it down with its tail current, and VOUT dips to 0.23 V at slow_cold and 10 mA (0.48 V at tt, 0.79 V at fast_hot). No row covers it. The pull-up does nothing on a falling edge, and a matching pull-down needs VOUT inside the amplifier, which is a change of its ports; it stays open.
+The same bench also stepped VIN back down from 3.3 to 1.6 V in 1 µs, and there VOUT fell to 0.23 V at slow_cold and 10 mA. That case is S1 below. The pull-up is now 14 times a 2 pF hold rather than 20 times, because 20 times drove the gate ahead of VIN on the rise and took VOUT down to 0.67 V at slow_cold, 0.2 mA. No row printed that dip, since the bench's lowest output came from the falling edge.
+
+Review of the first transistor-level circuit
+--------------------------------------------
+
+A review of the landed circuit, run outside CI, found two failures and four blind spots.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - VIN falls by 1.5 to 1.7 V in 1 µs while regulating. Only the 20 µA tail pulls the gate down through Cc, so the pass current collapses and the 200 pF output follows. VOUT reached 0.23 V at slow_cold, 10 mA.
+     - the output collapses on a fast input fall
+     - A line-step pull-down in ``rolvo_ea``. A 1 pF MIM from VIN drives the source of an NMOS held from ground by a two-diode stack (itself held by 1 pF), with a matching diode below that restores it after a rise. Its current is mirrored 4 and then 4.5 times into the gate, and a bleed makes a dead zone below about 0.1 V/µs, so the pull-down is off at rest and in small signal. No port changed.
+     - Own row ``line_dip`` (at least 1.08 V) on ``line_step`` at every corner, 0.2 and 10 mA: 1.108 V at worst (slow_cold, 10 mA). Own row ``line_rise_dip`` on the same bench: 1.108 V.
+   * - S2
+     - VIN dips well below 1.6 V and returns in 1 µs. The clamp's latch stayed released and the gate sat at its floor, so VOUT overshot to 1.84 V at tt, 1 mA.
+     - the output overshoots after a brown-out
+     - An under-voltage comparator compares 0.75·VIN (a ratio of rhigh units) with VREF through two matched NMOS whose sources sit at ground, so it needs no bias current. Below 1.33 V it clamps the gate at once and empties the release capacitor, so the clamp lets go a whole delay after VIN is back. The clamp's pull-up works only while the bias runs, which holds the gate through dips too deep for the comparator.
+     - ``brownout`` bench, own rows ``brownout_peak`` (at most 1.32 V) and ``brownout_time`` (at most 100 µs), at every corner. Dips to 0.4 V (the bias stops at every corner), 1.0 V (the bias keeps at least 60 % of its current) and 1.3 V, for 10 and 100 µs, at 1 and 10 mA: 1.2128 V and 49.6 µs at worst. On the drawn core, after the 0.4 V dips at tt and slow_cold, the clamp lets go 1.4 to 3.8 µs after the return rather than after its delay. At that depth neither the bias nor the comparator runs, and the release capacitor keeps about 0.5 V, which the release inverter reads as released early in the return. The output still stays at or below 1.213 V. The schematic waits the whole delay.
+   * - S3
+     - No row held what the codes do, so an inverted or swapped trim bit passed.
+     - hides a trim failure
+     - ``trim_switches`` prints each code's error against its design in steps: the top-to-bottom ratio against 0.152 + 0.006·code, and 16·Rz/Rrep against 13 + code.
+     - Own rows ``vt_code`` (VT 0, 1, 2, 4, 8, 15) and ``rz_code`` (RZ 0, 1, 2, 4, 7), at most half a step: 0.45 and 0.24 steps at worst (fast_hot, code 0, where every switch is on). On a scratch copy with VT bits 1 and 2 and RZ bits 0 and 1 swapped, both rows failed at every corner (2.3 and 1.2 steps).
+   * - S4
+     - With Rz = (12 + code) dR and code 4 nominal, the trim covered an rppd error from −15.8 % to +33 %.
+     - minor
+     - Rz = (13 + code) dR, code 3 nominal (16 dR, four units, the same as the replica), which covers −20 % to +23 %. The trim holds Rz, not Rz·Cc.
+     - ``rz_code`` above, and every bench at code 3.
+   * - S5
+     - ``iq`` compared two 10 µs means, which a sustained oscillation at no load would pass.
+     - hides an oscillation
+     - ``iq`` also prints the output's peak-to-peak in its last 10 µs.
+     - Own row ``iq_ripple`` (at most 1 mV): under 1 µV at every corner.
+   * - S6
+     - The line-step circuits inject gate current that spreads with mismatch, and no PSRR run covered mismatch.
+     - may take the PSRR margin
+     - None needed.
+     - Own rows ``psrr_dc_mismatch`` and ``psrr_100k_mismatch``, 30 samples at slow_cold: 64.9 dB and 22.6 dB at worst.
+
+``rolvo/acbench.py`` now follows every include of a composed small-signal deck and refuses one that defines a subcircuit twice, and it no longer includes the cells that the sign-off netlist brings. ``tests/test_acbench.py`` shows the refusal with a cell defined inline and in an included file, and in other letter case.
+
+Fresh review of the amplifier change
+------------------------------------
+
+The S1 and S2 repairs added a mode (the re-arm) and new circuits to the amplifier, so a reviewer that had no part in them was given the specification, the plan and the changed netlists. It worked start-up, brown-outs, both line edges, load steps and the loop at 0.2 mA, partly by hand and partly by simulation of a copy of the circuits as they stood then. These cases held: start-up at 1 µs and 1 ms, deep brown-outs at 1 mA, line steps at 1 µs, falls over 2 and 5 µs, slow rises, the loop (within 1° of the committed circuit, nothing new in the small-signal path), PSRR, dropout, a reference that arrives late, no-load current and leakage. The faults it showed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With the re-arm at 1.25 V, a 20 µs dip to 1.26 V at 10 mA peaked at 1.392 V on the return (fast_hot), because at 10 mA the gate reaches its floor by 1.3 V.
+     - high
+     - The re-arm moved to VREF/0.75 (1.33 V). The dropout rows at 10 mA then measure the re-arm: 129 mV nominal and 153 mV in the worst sample, against 300 mV.
+     - ``brownout`` now also runs 1.3 V dips and 10 mA: 1.2128 V at worst.
+   * - F2
+     - A rise 0.5 to 3 µs after a 1 µs fall peaked at 1.321 to 1.330 V (fast_hot, 0.2 mA), because the pull-up's hold node was still above its rest.
+     - medium
+     - A switched 0.25 µA restore returns the hold node to rest after any fall, with the fall-proportional pull at about three quarters. On the schematic the case peaks at 1.301 V. On the drawn core it still peaks at 1.342 V (tt, 0.2 mA).
+     - ``line_step`` now has a rise 1 µs after a fall. Row ``line_peak`` stands in ``signoff/pending`` at 1.342 V, with three attempts recorded.
+   * - F3
+     - After a fall slower than the pull-down's dead zone, the hold node stayed up to 0.56 V above VIN for 120 to 240 µs, and a fast rise then peaked at 1.744 V (slow_cold, 0.2 mA).
+     - high
+     - The switched restore above, which tracks falls up to 0.12 V/µs.
+     - ``line_step`` now has a 34 µs fall and a rise 20 µs later: 1.30 V at worst on the drawn core.
+   * - F4
+     - Over 30 mismatch samples at slow_cold, the fall-proportional pull drove the hold node below its rest in some dies, and the line-step dips fell to 1.042 V.
+     - medium
+     - None beyond F2's change. The pull stays at about three quarters of the full rate, which leaves the nominal die 25 % short of its rest.
+     - No mismatch run of ``line_step`` is in CI. Outside CI, ``signoff sim`` of ``line_step`` with 10 samples at slow_cold, 0.2 and 10 mA, on the drawn core (a configuration under ``build/`` that adds sampled copies of the three line rows): lowest output after a fall 1.088 V, after a rise 1.094 V, both met. The highest output exceeded 1.32 V in 4 of 20 runs, up to 1.363 V, on the rise 1 µs after a fall that ``line_peak`` already holds pending.
+   * - F5
+     - A 1 to 10 mA load step 0.5 µs after a fast fall took VOUT to 1.028 V, and a 10 to 1 mA step before a fast rise to 1.331 V (slow_cold).
+     - medium
+     - None. The coincidence adds a 9 mA step to a 1.7 V/µs input edge. Its 172 mV lies within the 200 mV the specification allows for a load step alone, and the line rows are the project's own.
+     - Recorded here only.
+   * - F6
+     - On the drawn core the pull-down's falling edge reached 0.841 V where the schematic held 1.13 V.
+     - high for CI
+     - The bias stack of the pull-down's input is held by 1 pF (see the failure notes).
+     - ``line_dip`` on the drawn core in CI: 1.108 V.
+   * - O1
+     - 2 of 240 schematic dropout runs over mismatch stopped with "timestep too small" as the release node flipped.
+     - observation
+     - None.
+     - In the CI run all 62 dropout runs on the drawn core finished.
+
+Crossings
+---------
+
+``make crossings`` ran each block's short bench once outside CI: ``core_start`` (bias), ``trim_switches`` (both trims), ``loop`` and ``iq`` (amplifier, comp and pass at rest), ``line_step`` and ``brownout`` (the amplifier's line-step circuits and re-arm) and ``dropout`` (pass device). It runs on the extracted core at slow_cold and at four crossings that the ranges allow: ss at 105 °C and 1.6 V, ff at 105 °C and 1.6 V, ss transistors with bcs passives (−40 °C, 1.6 V) and ff transistors with wcs passives (105 °C, 3.3 V). ``dropout`` runs at −40 and 105 °C at each. The worst of each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold
+     - ss, 105 °C, 1.6 V, wcs
+     - ff, 105 °C, 1.6 V, bcs
+     - ss, −40 °C, 1.6 V, bcs
+     - ff, 105 °C, 3.3 V, wcs
+   * - Core current after the ramp, µA (≥ 10)
+     - 17.8
+     - 26.7
+     - 34.5
+     - 22.4
+     - 28.6
+   * - Phase margin, 0.2 to 10 mA, ° (≥ 45)
+     - 86.8
+     - 78.2
+     - 70.7
+     - 79.8
+     - 77.0
+   * - Dropout at 10 mA, −40 and 105 °C, mV (≤ 300)
+     - 129.2
+     - 129.2
+     - 142.6
+     - 127.5
+     - 144.4
+   * - Ground current, µA
+     - 24.9
+     - 36.9
+     - 50.7
+     - 34.5
+     - 38.5
+   * - Ripple at no load, µV (≤ 1000)
+     - < 1
+     - < 1
+     - < 1
+     - < 1
+     - < 1
+   * - Highest output on line steps, V (≤ 1.32)
+     - 1.305
+     - 1.388
+     - 1.338
+     - 1.299
+     - 1.381
+   * - Lowest output after a fall, V (≥ 1.08)
+     - 1.108
+     - 1.100
+     - 1.115
+     - 1.117
+     - 1.104
+   * - Lowest output after a rise, V (≥ 1.08)
+     - 1.108
+     - 1.080
+     - 1.115
+     - 1.128
+     - 1.093
+   * - Highest output after a brown-out, V (≤ 1.32)
+     - 1.213
+     - 1.204
+     - 1.208
+     - 1.203
+     - 1.204
+   * - Back in regulation after a brown-out, µs (≤ 100)
+     - 49.6
+     - 28.5
+     - 15.0
+     - 30.9
+     - 23.4
+   * - VT switch, Ω (≤ 100)
+     - 52.9
+     - 59.6
+     - 45.0
+     - 53.0
+     - 45.0
+   * - VT code error, steps (≤ 0.5)
+     - 0.24
+     - 0.37
+     - 0.45
+     - 0.38
+     - 0.28
+   * - RZ switch, Ω (≤ 100)
+     - 21.6
+     - 24.2
+     - 18.2
+     - 21.5
+     - 18.2
+   * - RZ code error, steps (≤ 0.5)
+     - 0.24
+     - 0.27
+     - 0.24
+     - 0.29
+     - 0.20
+
+Every row holds at every crossing but ``line_peak``. The rise that comes 1 µs after a fall reaches 1.388 V at ss, 105 °C, 1.6 V, 1.381 V at ff with wcs passives and 1.338 V at ff, 105 °C, 1.6 V. That is the case already pending on the drawn core, and its row in ``signoff/pending`` carries these figures. The lowest output after a rise, 1.080 V at ss, 105 °C, holds its 1.08 V row by 0.3 mV. The bias, the trims, the loop and the re-arm keep wide margins at every crossing.
 
 Netlist checks
 --------------
 
 The kit's hv subcircuits compute junction areas when ``as`` is left at 0, which every device here does. The operating-point listing of the ``loop`` deck at tt, 1 mA shows them set: 9.54 µm² source and 6.84 µm² drain on one input-pair instance (36 µm, 4 fingers), 1143 µm² and 1140 µm² on the pass device (6 mm, 600 fingers), 83.5 µm² and 76 µm² on a divider switch.
+
+The extraction of the drawn core (``signoff extract``, capacitance only) gives 3.9 pF of wiring in all. The largest share, about 0.43 pF, lies between nbias and vss. nbias drives about 3,250 µm² of gate, and Magic's SG13G2 rules appear to apply their poly area capacitance (87.4 aF/µm²) under the gates as well. That would be about 0.28 pF that the device models already hold. It adds capacitance to a bias node, which slows nothing that a row measures, so it is left as it is and not counted as a fault of the extraction.
 
 Waveforms looked at
 -------------------

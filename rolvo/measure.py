@@ -314,7 +314,7 @@ def core_start(time: np.ndarray, vin: np.ndarray, icore: np.ndarray) -> dict[str
 # LINE STEP
 
 
-def edge_starts(time: np.ndarray, vin: np.ndarray) -> list[tuple[int, bool]]:
+def edge_starts(vin: np.ndarray) -> list[tuple[int, bool]]:
     """Index where each input edge leaves its plateau, and whether it rises.
 
     An edge is a crossing of the middle of the input's swing; it starts where
@@ -336,7 +336,7 @@ def edge_starts(time: np.ndarray, vin: np.ndarray) -> list[tuple[int, bool]]:
 def line_step(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
     need_length(time, 2 * SETTLE_WINDOW)
     settled = time >= time[0] + SETTLE_WINDOW
-    starts = edge_starts(time, vin)
+    starts = edge_starts(vin)
     if not any(rising for _, rising in starts) or all(rising for _, rising in starts):
         raise MeasureError("the input needs both a rising and a falling edge")
 

@@ -2,7 +2,13 @@
 
 rolvo is a trimmed 1.2 V, 10 mA linear regulator hard macro on IHP SG13G2, built from sg13_hv devices only, for the always-on rail of a power-management chip. It runs from 1.6 to 3.3 V, from −40 to 105 °C, into 0.2 to 10 mA and 200 pF of MIM decoupling, and takes a 1.0 V reference from outside.
 
-The loop has two stages. An NMOS-input error amplifier with a PMOS mirror load drives the gate of a 6 mm PMOS pass device, and Cc with a series nulling resistor Rz runs from that gate to the output (Miller compensation). Rz carries a 3-bit trim that holds Rz·Cc against the spread of rppd, and the rhigh divider carries a 4-bit voltage trim of 0.5 % steps. Both trims short resistor segments with PMOS switches whose n-well sits on VOUT, so each switch has 1.2 V of gate drive at any input.
+The loop has two stages. An NMOS-input error amplifier with a PMOS mirror load drives the gate of a 6 mm PMOS pass device, and Cc with a series nulling resistor Rz runs from that gate to the output (Miller compensation). Rz carries a 3-bit trim that holds Rz against the spread of rppd (the MIM spread of Cc is not corrected), and the rhigh divider carries a 4-bit voltage trim of 0.5 % steps. Both trims short resistor segments with PMOS switches whose n-well sits on VOUT, so each switch has 1.2 V of gate drive at any input.
+
+The amplifier also keeps the gate where the pass device needs it when the input moves:
+
+- A clamp holds the gate at VIN from power-up until a delay after the bias starts.
+- An under-voltage comparator re-arms the clamp whenever VIN falls below VREF/0.75 (1.33 V), so a brown-out ends like a start-up.
+- On a fast input rise a pull-up, and on a fast fall a pull-down, each fed by a MIM from VIN, move the gate with the input.
 
 ```
  VIN ──┬──────────────┬───────────────────────┬──────────────┐
@@ -11,43 +17,67 @@ The loop has two stages. An NMOS-input error amplifier with a PMOS mirror load d
   │  bias   ├───────►│ error amp      ├───┬──►│ pass     │    │
   │ β-mult. │  VREF─►│ NMOS pair,     │   │   │ PMOS 6 mm│    │
   │ + start │    fb─►│ PMOS mirror,   │   │   └────┬─────┘    │
-  └─────────┘        │ clamp, line    │   │        ├── VOUT ──┼──► 200 pF, 0.2-10 mA
-                     │ step pull-up   │   │  ┌─────┴──────┐   │
-                     └────────────────┘   └─►│ Cc ── Rz   │   │   RZ2:0, RREP
-                                             └────────────┘   │
+  └─────────┘        │ clamp + re-arm,│   │        ├── VOUT ──┼──► 200 pF, 0.2-10 mA
+                     │ line-step pull-│   │  ┌─────┴──────┐   │
+                     │ up, pull-down  │   └─►│ Cc ── Rz   │   │   RZ2:0, RREP
+                     └────────────────┘      └────────────┘   │
                  fb ┌─────────────────────────────────────┐   │
                 ◄───┤ divider: VOUT, trim segments, 15.2k,├───┘   VT3:0
                     │ fb, 100k to VSS (rhigh)             │
                     └─────────────────────────────────────┘
-  rolvo_core = bias + error amplifier + comp (to be drawn); pass and divider stay schematic
+  rolvo_core = bias + error amplifier + comp, drawn (layout/rolvo_core.py);
+  pass and divider stay schematic
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff run signoff/rolvo.toml` at the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives), mid codes (VT 8, RZ 4). The worst corner is given.
+The core is drawn (`layout/rolvo_core.py`, 246 × 295 µm, 72,700 µm², 143 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every row of `signoff/rolvo.toml` simulates the core from its Magic extraction (3.9 pF of wiring), with the pass device and the divider as schematics. The extracted column below is that CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Output error through the load step, tt | ≤ 12 mV | 1.53 mV | tt |
-| Output error through the load step | ≤ 24 mV | 1.99 mV | fast_hot |
-| Dropout at 10 mA | ≤ 300 mV | 101.8 mV | slow_cold, 105 °C |
-| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 105.1 mV | slow_cold, 105 °C, sample 18 |
-| Phase margin, 0.2 to 10 mA (Rz at code 4) | ≥ 45° | 69.7° | fast_hot, 0.2 mA |
-| PSRR at DC, 1 mA | ≥ 45 dB | 65.6 dB | slow_cold |
-| PSRR at 100 kHz, 1 mA | ≥ 20 dB | 22.8 dB | slow_cold |
-| Ground current, no load | ≤ 60 µA | 33.7 µA | tt |
-| Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 54.7 µs | slow_cold, 1 µs |
-| Highest output during start-up | ≤ 1.32 V | 1.205 V | fast_hot, 1 ms |
-| Core current after the ramp | ≥ 10 µA | 17.1 µA | slow_cold, 1 ms |
-| Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.8 mV | fast_hot |
-| Highest output, VIN 1.6 to 3.3 V in 1 µs (own row) | ≤ 1.32 V | 1.287 V | slow_cold, 0.2 mA |
-| Trim switch resistance, VT 0, 8, 15 (own row) | ≤ 100 Ω | 52.9 Ω | slow_cold |
-| Trim switch resistance, RZ 0, 4, 7 (own row) | ≤ 100 Ω | 21.1 Ω | slow_cold |
-| Output after trim, model agreement, trimmed yield | | not built | `signoff/pending` |
+Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives), at mid codes (VT 8, RZ 3). The worst corner is given, and mismatch rows take 30 fixed-seed samples at slow_cold.
 
-The unity-gain frequency at 1 mA is 1.56 MHz at slow_cold, 1.89 MHz at tt and 2.31 MHz at fast_hot. Main curves from the same run are in `doc/plots/` (made by `python3 -m rolvo.plots build/signoff/rolvo/spec doc/plots`).
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| Output error through the load step, tt | ≤ 12 mV | 1.97 mV | 2.88 mV | tt |
+| Output error through the load step | ≤ 24 mV | 2.56 mV | 2.88 mV | tt |
+| Dropout at 10 mA (set by the 1.33 V re-arm) | ≤ 300 mV | 153.5 mV | 129.2 mV | slow_cold, 105 °C |
+| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 152.8 mV | slow_cold, 105 °C |
+| Phase margin, 0.2 to 10 mA (Rz at code 3) | ≥ 45° | 70.3° | 69.8° | fast_hot, 0.2 mA |
+| PSRR at DC, 1 mA | ≥ 45 dB | 65.9 dB | 65.9 dB | slow_cold |
+| PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.1 dB | 23.0 dB | slow_cold |
+| Ground current, no load | ≤ 60 µA | 35.2 µA | 35.2 µA | tt |
+| Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 55.7 µs | 62.8 µs | slow_cold, 1 µs |
+| Highest output during start-up | ≤ 1.32 V | 1.202 V | 1.203 V | fast_hot, 1 ms |
+| Core current after the ramp | ≥ 10 µA | 17.8 µA | 17.8 µA | slow_cold, 1 µs |
+| Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.7 mV | 39.2 mV | fast_hot |
+| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row, pending) | ≤ 1.32 V | 1.301 V | **1.343 V** | tt, 0.2 mA, rise 1 µs after a fall |
+| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.141 V | 1.108 V | slow_cold, 10 mA |
+| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.097 V | 1.108 V | slow_cold, 0.2 mA |
+| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.257 V | 1.213 V | slow_cold, 0.4 V, 10 µs, 1 mA |
+| Back in regulation after a brown-out (own row) | ≤ 100 µs | 52.8 µs | 49.6 µs | slow_cold, 1.0 V, 100 µs, 10 mA |
+| Output ripple, no load (own row) | ≤ 1 mV | < 1 µV | < 1 µV | every corner |
+| Ground current, no load, every corner (stretch) | ≤ 60 µA | 52.8 µA | 52.8 µA | fast_hot |
+| Trim switch resistance, VT 0, 8, 15 (own row) | ≤ 100 Ω | 52.9 Ω | 52.9 Ω | slow_cold |
+| Divider ratio against its code, VT 0, 1, 2, 4, 8, 15 (own row) | ≤ 0.5 step | 0.45 step | 0.45 step | fast_hot, VT 0 |
+| Trim switch resistance, RZ 0, 3, 7 (own row) | ≤ 100 Ω | 21.6 Ω | 21.6 Ω | slow_cold |
+| Rz against the replica, RZ 0, 1, 2, 4, 7 (own row) | ≤ 0.5 step | 0.24 step | 0.24 step | fast_hot, RZ 0 |
+| PSRR at DC, 30 samples (own row) | ≥ 45 dB | 64.8 dB | 64.9 dB | slow_cold |
+| PSRR at 100 kHz, 30 samples (own row) | ≥ 20 dB | 22.7 dB | 22.6 dB | slow_cold |
+| Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.4 µs | 75.5 µs | slow_cold |
+| Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.206 V | 1.208 V | slow_cold |
+| Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 17.0 µA | 16.9 µA | slow_cold |
+| Untrimmed output error through the load step, 30 samples (stretch) | ≤ 24 mV | 7.1 mV | 8.4 mV | slow_cold |
+| Output after trim, model agreement, trimmed yield | | not built | not built | `signoff/pending` |
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the tester and trim bench, the Verilog-A loop model, the yield run, the drawn core and the three planned faults. The fall of VIN from 3.3 to 1.6 V in 1 µs still lets VOUT dip to 0.23 V at slow_cold and 10 mA; it is recorded in the design review and not yet fixed.
+The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints:
+- The highest output on the rise that comes 1 µs after a 1 µs input fall: 1.343 V on the drawn core (1.301 V on the schematic). It has three recorded attempts in `doc/attempts/`.
+- The tester and trim bench, the Verilog-A loop model with its yield run, and the Cc fault.
+
+The design review (`doc/design_review.rst`) records the cases that hold with thin margins:
+- a load step that lands on a fast input edge;
+- line-step dips under mismatch;
+- after a dip to 0.4 V at tt and slow_cold, the drawn core's clamp lets go 1.4 to 3.8 µs after the return, not after its delay (the output stays at or below 1.213 V).
 
 ## Ports
 
@@ -58,21 +88,32 @@ What is not met or not built yet stands in `signoff/pending`, which CI prints: t
 | vref | input | 1.0 V reference, gate input only |
 | vout | output | 1.200 V, 0.2 to 10 mA, 200 pF of MIM outside the macro |
 | vt0 to vt3 | input | voltage trim, static VIN-referred levels; code 8 is nominal, +0.5 % of VOUT a step |
-| rz0 to rz2 | input | Rz trim, static VIN-referred levels; code 4 is nominal, about 6 % of Rz a step |
+| rz0 to rz2 | input | Rz trim, static VIN-referred levels; Rz = (13 + code) quarter rppd units, code 3 is nominal, about 6 % of Rz a step |
 | rrep | analog | replica rppd resistor to vss, 3.7 kΩ nominal, for the tester |
 
 The port order of `rolvo` is `vin vss vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep`.
 
 ## Getting started
 
-The project needs, on the machine: GNU make, Python 3.11 with venv, ngspice 45 with OSDI support, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs, on the machine: GNU make, Python 3.11 with venv, ngspice 45 with OSDI support, KLayout (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ```
-make          # main job: the typical load step and its table
-make check    # tests, gm/ID tables and signoff run on every configuration (what CI runs)
+make          # main job: draws the core, then the typical load step and its table
+make check    # tests, gm/ID tables, layout, own rule check and signoff run on every configuration (what CI runs)
 ```
 
-Both set up a Python environment in `build/venv` from `requirements.txt` first. `make gmid` writes the gm/ID tables to `build/gmid/`, from which the device sizes were taken (`python3 -m rolvo.gmid build/gmid --query nmos tt_27 1 22` reads one point). `make test` runs the unit tests alone. `make review-startup` runs the start-up bench at fast_hot for input ramps of 1 to 10 µs, outside CI.
+Both set up a Python environment in `build/venv` from `requirements.txt` first. The other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws `rolvo_core` into `build/layout/rolvo_core.gds` from `circuits/rolvo_core.spice` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on that GDS with `rolvo/rules.py` |
+| `make layout-plot` | renders `doc/plots/rolvo_core_layout.png` |
+| `make gmid` | writes the gm/ID tables to `build/gmid/`, from which the device sizes were taken |
+| `make test` | runs the unit tests alone |
+| `make crossings` | outside CI: each block's short bench at the crossings of the corner ranges |
+| `make review-startup` | outside CI: start-up at fast_hot for input ramps of 1 to 10 µs |
+| `make plots` | main curves from the last full run of `signoff/rolvo.toml` |
 
 ## Layout of the repository
 
@@ -80,7 +121,8 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit per block |
 | `benches/` | ngspice testbenches, one per figure group, and the shared fixture |
-| `rolvo/` | gm/ID sweep, measurements, the small-signal bench runner, plots |
+| `layout/` | the gdstk script that draws the core, and its PCell and plot helpers |
+| `rolvo/` | gm/ID sweep, measurements, the small-signal bench runner, the rule check, plots |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
-| `tests/` | unit tests of the Python code |
+| `doc/` | design review, design failures, the attempt records of unmet rows, plots |
+| `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

@@ -52,7 +52,107 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Cause: ngspice has no branch current for a current source.
 - Fix: the deck saves `@iload[current]`.
 
-## Output dip on a fast input fall (open)
-- Symptom: VIN from 3.3 to 1.6 V in 1 µs takes VOUT down to 0.23 V at slow_cold and 10 mA.
-- Cause: the gate must fall 1.7 V, and only the tail current pulls it down.
-- Fix: none yet. A pull-down that acts on the output's fall needs VOUT inside the amplifier.
+## Output dip on a fast input fall
+- Symptom: VIN from 3.3 to 1.6 V in 1 µs took VOUT down to 0.23 V at slow_cold and 10 mA.
+- Cause: the gate must fall 1.7 V with VIN, and only the 20 µA tail pulled it through Cc (about 1.2 V/µs). The pass current then collapsed, and 200 pF follows it within tens of ns.
+- Fix: a line-step pull-down in the error amplifier. A 1 pF MIM from VIN drives a ground-referred class-AB input, whose current is mirrored 16 times into the gate. A bleed makes it a dead zone below about 0.1 V/µs. The falling edge now holds 1.108 V at worst on the drawn core (own row line_dip).
+
+## Pull-down with positive feedback
+- Symptom: the first pull-down ran its input diode from vout. At 4.5 times instead of 4 times gain, the output peaked at 2.46 V on a fast fall at slow_cold and 0.2 mA.
+- Cause: the diode node sat at vout minus a Vsg, so a rising vout drove more current through Cfall into the pull-down. That loop is positive once the gain times Cfall passes Cc, which couples vout back to the gate the other way.
+- Fix: the input node is held from ground by two stacked NMOS diodes and a matching diode below it. At twice the nominal gain the output now overshoots to 1.67 V and recovers, with no runaway.
+
+## Output dip on a fast input rise
+- Symptom: VIN from 1.6 to 3.3 V in 1 µs took VOUT down to 0.67 V at slow_cold and 0.2 mA (0.74 V at 10 mA). The landed line_step bench printed only the lowest output of the whole record, which the falling edge set, so nothing showed it.
+- Cause: the line-step pull-up at 20 times a 2 pF hold (40 pF) drove the gate ahead of VIN and cut the pass current.
+- Fix: 14 times (28 pF). The rising edge now holds 1.098 V at worst and peaks at 1.301 V (own rows line_rise_dip and line_peak). At 10 times the peak reached 1.316 V.
+
+## Pull-up dead after a fall
+- Symptom: VIN from 3.3 V down to 0.7 to 1.2 V for 20 µs and back in 1 µs took VOUT to 1.84 V at tt, 1 mA. A rise 50 µs after a 1.7 V fall overshot to 1.71 V at slow_cold.
+- Cause: after a fall the pull-up's hold node stayed above VIN and recovered at only 25 nA, about 100 µs. The pull-up was off on the next rise.
+- Fix: the pull-down's mirror also pulls the hold node down, at about three quarters of Cslew·dVIN/dt, and a switched 0.25 µA restore brings it back to rest after any fall (later entries). Below 1.33 V the clamp re-arms (next entries).
+
+## Brown-out overshoot
+- Symptom: with the hold node mended, dips to 1.0 to 1.2 V still overshot to 1.4 to 1.57 V on the return.
+- Cause: in such a dip the pass device is in triode with its gate at the amplifier's floor, so VOUT follows VIN within 0.2 µs of the return, before any pull-up can act. The clamp's release latch never re-armed.
+- Fix: an under-voltage comparator empties the release capacitor while VIN is below a fixed fraction of VREF. The clamp then holds the gate at VIN and lets go a whole delay after VIN is back (own rows brownout_peak and brownout_time).
+
+## Under-voltage threshold spread over corners
+- Symptom: a first comparator set its threshold from a PMOS diode and an rhigh resistor against a bias copy. It tripped at 1.22 V at tt, not at all down to 0.6 V at fast_hot, and it flagged VIN as good again once the bias faded below 0.9 V.
+- Cause: the threshold was a Vsg plus an I·R term. The Vsg spreads with process and temperature, and rhigh falls by about 30 % at fast_hot.
+- Fix: the threshold is a ratio of matched rhigh units against VREF. The tap and VREF drive two matched NMOS with their sources at ground, compared through a PMOS mirror. It needs no bias current and no headroom above VREF.
+
+## Under-voltage comparator current
+- Symptom: with the comparator at VREF/0.75, the ground current rose from 34.0 to 39.1 µA at tt, and to 59.2 µA at fast_hot.
+- Cause: the 1 µm by 4 µm reference device at 1.0 V of gate drive ran in strong inversion, and the 1.1 MΩ divider drew 1.6 µA at 1.8 V.
+- Fix: a 0.3 µm by 10 µm pair and a divider of 0.27 MΩ units, which gave 35.0 µA at tt and 52.3 µA at fast_hot.
+
+## Dropout sweep stopped at the re-arm
+- Symptom: the dropout deck failed with "timestep too small" at VIN 1.315 V.
+- Cause: once the clamp shut the pass device, the bench's ideal 10 mA sink drove the output negative.
+- Fix: the bench's sink holds 10 mA down to 0.2 V and fades below it, as a real load does. The 2 % point is far above that.
+
+## Layout: n-well enclosure of the well ties
+- Symptom: twelve NW.e1 markers, n-well enclosure of the N+ well tie under ThickGateOx below 0.62 µm.
+- Cause: the n-well reached only 0.4 µm past the ntap ring.
+- Fix: a 0.7 µm margin. The gap between groups went to 3.5 µm, so the vin and vout wells stay 1.8 µm apart (NW.b1).
+
+## Layout: small Metal1 pads
+- Symptom: 56 M1.d markers, Metal1 area below 0.09 µm².
+- Cause: on the 0.3 µm start-up PMOS, the 0.29 µm via pad merged with its strip came to about 0.086 µm².
+- Fix: pads of 0.33 µm.
+
+## Layout: short Metal4 trunk
+- Symptom: one M4.d marker, Metal4 area below 0.144 µm².
+- Cause: a port trunk with a single connection was one via long.
+- Fix: every trunk is at least 0.3 µm long plus its end caps.
+
+## Layout: P+ far from its well tie
+- Symptom: one LU.a marker, P+ in an n-well more than 20 µm from an n-well tie.
+- Cause: the 20 µm pull-up PMOS sat in the first row of a four-row vin group, and the ring's top ran above three start-up rows.
+- Fix: the start-up chain got a group and ring of its own.
+
+## Layout: stale drawing against a changed netlist
+- Symptom: LVS reported 21 hv NMOS in the layout against 24 in the schematic.
+- Cause: the GDS was older than a change to the amplifier's netlist. The script had refused the new netlist, because a device had no place in its table.
+- Fix: the table was brought up to date and the layout rebuilt. The script stops on any device without a place and any place without a device.
+
+## Re-arm threshold under the 10 mA dropout point
+- Symptom: with the threshold at VREF/0.8 (1.25 V), a 20 µs dip to 1.26 V at 10 mA peaked at 1.392 V at fast_hot on the return (the fresh review's case F1).
+- Cause: at 10 mA the gate already reaches its floor by VIN = 1.3 V, so dips between 1.25 and 1.3 V left it there unclamped.
+- Fix: the threshold is VREF/0.75 (1.33 V). The dropout row at 10 mA then measures the re-arm, about 0.15 V, not the pass device's 0.09 to 0.10 V.
+
+## Pull-down dead on the drawn core
+- Symptom: on the extracted core the falling edge took the output to 0.655 V at slow_cold, 0.2 mA, where the schematic held 1.13 V.
+- Cause: vbfall, the 50 nA bias of the pull-down's input, fell with VIN. Its current source's gate (pdelay, a 50 nA diode node) cannot follow a 1.7 V/µs fall, so the source stopped, and about 30 fF of wiring beside vin-following nets pulled vbfall down. Running the stack at 500 nA made the source's gate slower still (0.84 V).
+- Fix: a 1 pF MIM holds vbfall, and the stack is back at 50 nA.
+
+## Falling edge short on the drawn core
+- Symptom: with everything else mended, the drawn core's falling edge reached 1.072 V at slow_cold, 10 mA, in the last 0.1 µs of the edge.
+- Cause: the pull-down's gain of 16 against Cc plus Cgd and the drawn gate's wiring fell a little short.
+- Fix: 18 times (XMPDN 18 µm), which gives 1.108 V. At 1.5 times the old gain the schematic still peaks at only 1.284 V on a fall.
+
+## Brown-out to 0.4 V on the drawn core
+- Symptom: after a 10 µs dip to 0.4 V, the drawn core overshot to 1.41 V at fast_hot on the return, where the schematic held 1.202 V.
+- Cause: at 0.4 V the comparator's nA currents could not charge the 80 fF of wiring on its output within the dip, so the release capacitor kept 0.44 V. The release inverter reads that as released early in the return, and clamp_n, still at its pre-dip level, rose with VIN.
+- Fix: the comparator's output pulls clamp_n down directly, and clamp_n can rise only while the bias runs (a PMOS in series with its pull-up, gated by the bias). The return now peaks at 1.202 V. After a dip to 0.4 V at tt and slow_cold the drawn core's clamp still lets go 1.4 to 3.8 µs after the return, not after its delay, and the output stays at or below 1.213 V (CI run). A bias-gated latch and a coupling capacitor on the inverter were tried against that and taken out again, because neither changed it on the drawn core.
+
+## Hold-node restore stalled at a threshold
+- Symptom: the first restore of the pull-up's hold node left it 0.15 V above rest at slow_cold, and a rise 1 µs after a fall peaked at 1.359 V.
+- Cause: the restore was a PMOS with its gate at ground, which stops at its threshold, near the hold node's rest at VIN = 1.6 V, ss, −40 °C.
+- Fix: an NMOS behind an inverter.
+
+## Hold-node restore overshooting on the drawn core
+- Symptom: with the NMOS restore, the drawn core's line steps reached 1.72 V and 0.92 V.
+- Cause: on the drawn core the restore's detector node, a 50 nA comparison, lags by about 1 µs behind a fast fall. The full-strength restore then pulled the hold node far below its rest, and the pull-up copied that into the gate.
+- Fix: the restore is limited to 0.25 µA, and the fall-proportional pull handles fast falls. The rise 1 µs after a fall still peaks at 1.342 V on the drawn core, and line_peak stands pending after three recorded attempts.
+
+## Layout: side group shorted to the stack
+- Symptom: after a MIM was added, LVS found uvtap merged with clamp_n and a Metal3 spacing error at (97.2, 81.9).
+- Cause: the divider group beside the MIM column routes its Metal3 tracks right across the trunks, through the heights used by the stack's own tracks. The added MIM moved the group so that two tracks landed on one height.
+- Fix: the script steps a side group up in 0.1 µm steps, at most 200, until its tracks keep a pitch from every stack track.
+
+## Layout: small MIM shorted its plates
+- Symptom: a 5 µm MIM made LVS find one cap_cmim short and its top-plate net merged with vin.
+- Cause: the script takes the top plate out 3 µm below the MIM's top and the bottom plate 2 µm above its bottom, so on a 5 µm MIM both Metal5 straps land at one height.
+- Fix: no MIM smaller than 8 µm. That device was later taken out of the circuit.
