@@ -94,13 +94,12 @@ def read_spice(path: Path, by: Path | None, depth: int) -> str:
         raise BenchError(f"{path}: no such file" + (f", included by {by}" if by else "")) from None
 
 
-def subckt_sources(
-    path: Path, text: str | None = None, by: Path | None = None, depth: int = 0
-) -> list[tuple[str, Path]]:
-    """Every .subckt name with the file that defines it, in the order ngspice reads them."""
+def walk(path: Path, text: str | None = None, by: Path | None = None, depth: int = 0):
+    """Every line with the file it comes from and whether it lies in a .control
+    block, in the order ngspice reads them; includes are followed outside
+    .control blocks."""
     if text is None:
         text = read_spice(path, by, depth)
-    found = []
     control = False
     for line in text.splitlines():
         word = line.strip().lower()
@@ -108,16 +107,26 @@ def subckt_sources(
             control = True
         elif word.startswith(".endc"):
             control = False
-        if control:
-            continue
-        included = include_path(line, path.parent)
+        included = None if control else include_path(line, path.parent)
         if included:
-            found += subckt_sources(included, by=path, depth=depth + 1)
-            continue
-        match = SUBCKT.match(line)
+            yield from walk(included, by=path, depth=depth + 1)
+        else:
+            yield line, path, control
+
+
+def subckts(lines) -> list[tuple[str, Path]]:
+    """Every .subckt name among walked lines, with its file."""
+    found = []
+    for line, source, control in lines:
+        match = None if control else SUBCKT.match(line)
         if match:
-            found.append((match.group(1), path))
+            found.append((match.group(1), source))
     return found
+
+
+def subckt_sources(path: Path, text: str | None = None) -> list[tuple[str, Path]]:
+    """Every .subckt name with the file that defines it, in the order ngspice reads them."""
+    return subckts(walk(path, text))
 
 
 def check_subckts(deck: str, path: Path) -> None:
@@ -132,17 +141,6 @@ def check_subckts(deck: str, path: Path) -> None:
         if key in first:
             raise BenchError(f"subcircuit {name} is defined twice, in {first[key]} and in {source}")
         first[key] = source
-
-
-def flatten(path: Path, by: Path | None = None, depth: int = 0) -> list[str]:
-    lines = []
-    for line in read_spice(path, by, depth).splitlines():
-        included = include_path(line, path.parent)
-        if included:
-            lines += flatten(included, path, depth + 1)
-        else:
-            lines.append(line)
-    return lines
 
 
 def drop_subckts(lines: list[str], names: set[str]) -> list[str]:
@@ -178,9 +176,10 @@ def own_cells(circuit: str, deck_folder: Path, given: set[str]) -> str:
         if not included:
             lines.append(line)
             continue
-        names = {name.lower() for name, _ in subckt_sources(included)}
+        walked = list(walk(included))
+        names = {name.lower() for name, _ in subckts(walked)}
         if names & given:
-            kept = drop_subckts(flatten(included), given)
+            kept = drop_subckts([text for text, _, _ in walked], given)
             lines.append(f"* {included}, less the cells of the netlist")
             lines += [text for text in kept if text.strip() and not text.lstrip().startswith("*")]
         else:
