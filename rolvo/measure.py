@@ -95,20 +95,25 @@ def crossing(x0: float, x1: float, y0: float, y1: float, level: float) -> float:
     return float(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
-def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
-    """Time-weighted mean, with the window edges interpolated."""
+def window(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> tuple[np.ndarray, np.ndarray]:
+    """The samples between start and stop, with the window edges interpolated."""
     inside = (time > start) & (time < stop)
     edges = np.interp([start, stop], time, values)
     t = np.concatenate([[start], time[inside], [stop]])
     v = np.concatenate([[edges[0]], values[inside], [edges[1]]])
+    return t, v
+
+
+def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """Time-weighted mean over the window."""
+    t, v = window(time, values, start, stop)
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
 
 
 def window_span(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
-    """Peak-to-peak, with the window edges interpolated."""
-    inside = (time > start) & (time < stop)
-    window = np.concatenate([np.interp([start, stop], time, values), values[inside]])
-    return float(window.max() - window.min())
+    """Peak-to-peak over the window."""
+    _, v = window(time, values, start, stop)
+    return float(v.max() - v.min())
 
 
 def ramp_end(time: np.ndarray, vin: np.ndarray) -> float:
