@@ -434,20 +434,25 @@ def draw_mim(top, cell, width, length, x, y, plate, bottom, trunk_x, trunk_y):
     top.add(gdstk.Reference(cell, (x, y)))
     right = x + width
 
+    # A plate whose net reaches nothing else has no trunk and stays unwired,
+    # as the netlist has it.
+
     # bottom plate out on Metal5
     yb = snap(y + 2.0)
-    box(top, METAL5, right, yb - 1.0, trunk_x[bottom] + 0.3, yb + 1.0)
-    square(top, VIA4, trunk_x[bottom], yb, VIA)
-    trunk_y[bottom].append(yb)
+    if bottom in trunk_x:
+        box(top, METAL5, right, yb - 1.0, trunk_x[bottom] + 0.3, yb + 1.0)
+        square(top, VIA4, trunk_x[bottom], yb, VIA)
+        trunk_y[bottom].append(yb)
 
     # top plate out on TopMetal1, down to Metal5 clear of the bottom plate
     yt = snap(y + length - 3.0)
     landing = right + 1.6
-    box(top, TOPMETAL1, right - 2.0, yt - 1.0, landing + 1.5, yt + 1.0)
-    square(top, TOPVIA1, landing + 0.6, yt, 0.42)
-    box(top, METAL5, landing, yt - 0.6, trunk_x[plate] + 0.3, yt + 0.6)
-    square(top, VIA4, trunk_x[plate], yt, VIA)
-    trunk_y[plate].append(yt)
+    if plate in trunk_x:
+        box(top, TOPMETAL1, right - 2.0, yt - 1.0, landing + 1.5, yt + 1.0)
+        square(top, TOPVIA1, landing + 0.6, yt, 0.42)
+        box(top, METAL5, landing, yt - 0.6, trunk_x[plate] + 0.3, yt + 0.6)
+        square(top, VIA4, trunk_x[plate], yt, VIA)
+        trunk_y[plate].append(yt)
 
 
 def main(folder):

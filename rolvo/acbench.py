@@ -27,6 +27,7 @@ INCLUDE = re.compile(r"^\s*\.inc\w*(?:\s+(.*?))?\s*$", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
 MAX_INCLUDE_DEPTH = 20
+TRIMMED_RZ = ("loop",)
 
 
 class BenchError(RuntimeError):
@@ -254,11 +255,23 @@ def main(argv: list[str] | None = None) -> int:
         value = os.environ.get(f"SIGNOFF_{name.upper()}")
         if value:
             params[name] = value
+
+    # The loop runs with Rz as the tester trims it, unless a run sets the code.
+    # Imported here because the tester builds its decks with this module.
+    from rolvo import tester
+
+    trimmed = {}
     try:
+        if bench in TRIMMED_RZ and "rz" not in params:
+            code, replica = tester.trimmed_rz(folder, header, netlist)
+            params["rz"] = str(code)
+            trimmed = {"rz_code": code, "replica_ohm": replica}
         run_bench(bench, folder, header, netlist, params)
-    except (BenchError, RuntimeError, OSError) as error:
+    except (BenchError, tester.TesterError, RuntimeError, OSError) as error:
         print(f"acbench {bench}: {error}", file=sys.stderr)
         return 1
+    for name, value in trimmed.items():
+        print(f"{name} = {value:.6g}")
     return measure.main([bench, "--dir", str(folder)])
 
 

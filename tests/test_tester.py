@@ -1,0 +1,176 @@
+import math
+
+import pytest
+
+from rolvo import tester
+from rolvo.tester import STEP, TARGET
+
+Refused = tester.TesterError
+
+R0 = tester.REPLICA_NOMINAL
+
+
+def linear_die(crossing: float):
+    """VOUT(code) rising one step a code and crossing 1.200 V at a given code."""
+    calls = []
+
+    def measure(code: int) -> float:
+        calls.append(code)
+        return TARGET + (code - crossing) * STEP
+
+    return measure, calls
+
+
+# VT SEARCH
+
+
+@pytest.mark.parametrize(
+    "crossing, code",
+    [(7.2, 7), (7.8, 8), (0.2, 0), (0.8, 1), (14.2, 14), (14.8, 15), (3.5001, 4)],
+)
+def test_search_keeps_the_nearest_code(crossing, code):
+    measure, calls = linear_die(crossing)
+    trim = tester.search_vt(measure)
+    assert trim.code == code
+    assert abs(trim.residual) <= STEP / 2 + 1e-12
+    assert trim.residual == pytest.approx((code - crossing) * STEP)
+    assert not trim.flagged
+    assert len(calls) == len(set(calls)) <= 6
+
+
+def test_search_reads_both_codes_beside_the_crossing():
+    measure, calls = linear_die(7.2)
+    trim = tester.search_vt(measure)
+    assert {7, 8} <= set(trim.readings)
+    assert set(calls) == set(trim.readings)
+
+
+@pytest.mark.parametrize("crossing, code", [(-1.5, 0), (16.4, 15)])
+def test_search_flags_a_die_beyond_the_range(crossing, code):
+    measure, _ = linear_die(crossing)
+    trim = tester.search_vt(measure)
+    assert trim.code == code
+    assert trim.flagged
+    assert abs(trim.residual) == pytest.approx(abs(code - crossing) * STEP)
+
+
+@pytest.mark.parametrize("crossing, code", [(-0.3, 0), (15.3, 15)])
+def test_search_keeps_an_end_code_within_half_a_step(crossing, code):
+    measure, _ = linear_die(crossing)
+    trim = tester.search_vt(measure)
+    assert trim.code == code
+    assert not trim.flagged
+
+
+def test_search_on_a_falling_table_does_not_pass_silently():
+    # A swapped sign in the divider decode makes VOUT fall with the code; the
+    # search then ends at an end code, flagged.
+    trim = tester.search_vt(lambda code: TARGET - (code - 7.5) * STEP)
+    assert trim.flagged
+
+
+@pytest.mark.parametrize("bad", [None, "1.2V", math.nan, math.inf, True, ""])
+def test_search_refuses_a_garbled_or_missing_reading(bad):
+    def measure(code: int):
+        return bad if code == 8 else TARGET
+
+    with pytest.raises(Refused, match="VT 8"):
+        tester.search_vt(measure)
+
+
+# RZ TABLE
+
+
+def test_rz_table_is_its_derivation():
+    assert tester.RZ_BOUNDS == pytest.approx(tester.rz_bounds(), abs=0.06)
+    assert list(tester.RZ_BOUNDS) == sorted(tester.RZ_BOUNDS, reverse=True)
+
+
+@pytest.mark.parametrize("spread, code", [(0.8, 7), (0.9, 5), (1.0, 3), (1.1, 2), (1.2, 0), (1.23, 0)])
+def test_rz_code_at_the_rppd_spread(spread, code):
+    assert tester.rz_code(spread * R0) == code
+
+
+def test_rz_holds_its_nominal_over_the_rppd_spread():
+    worst = 0.0
+    for step in range(81):
+        spread = 0.8 + step * 0.005
+        code = tester.rz_code(spread * R0)
+        rz = (tester.RZ_FIXED + code) * spread / tester.RZ_REPLICA_UNITS
+        worst = max(worst, abs(rz - 1))
+    assert 0.02 < worst < 0.04  # half a step of about 6 %
+
+
+def test_rz_code_falls_as_the_replica_rises():
+    codes = [tester.rz_code(R0 * (0.7 + step * 0.01)) for step in range(60)]
+    assert codes == sorted(codes, reverse=True)
+    assert codes[0] == 7 and codes[-1] == 0
+
+
+@pytest.mark.parametrize("bad", [None, "3.7k", math.nan, -3700.0, 0.0])
+def test_rz_code_refuses_a_garbled_reading(bad):
+    with pytest.raises(Refused, match="replica"):
+        tester.rz_code(bad)
+
+
+def test_replica_reading():
+    assert tester.replica_ohm(0.37021) == pytest.approx(3702.1)
+    with pytest.raises(Refused):
+        tester.replica_ohm("0.37 V")
+
+
+# RUN OUTPUT
+
+
+LOG = """Circuit: rolvo at the tester
+vout = 1.20119
+fb = 1.00021
+rrep = 0.3729
+Note: Simulation executed from .control section
+"""
+
+
+def test_echoed_reads_one_value():
+    assert tester.echoed(LOG, "vout") == [1.20119]
+    assert tester.echoed(LOG, "rrep") == [0.3729]
+
+
+def test_echoed_refuses_missing_repeated_or_garbled_values():
+    with pytest.raises(Refused, match="vref 0 times"):
+        tester.echoed(LOG, "vref")
+    with pytest.raises(Refused, match="2 times"):
+        tester.echoed(LOG + "vout = 1.2\n", "vout")
+    with pytest.raises(Refused, match="not a number"):
+        tester.echoed("vout = 1.2x\n", "vout")
+
+
+def test_supply_points_pick_the_checked_supplies():
+    vin = [1.8, 1.7, 1.6, 1.8, 1.9, 2.5, 3.3]
+    vout = [1.2001, 1.1999, 1.1990, 1.2001, 1.2002, 1.2006, 1.2011]
+    points = tester.supply_points(vin, vout, "27 C")
+    assert points == {1.6: 1.1990, 1.8: 1.2001, 2.5: 1.2006, 3.3: 1.2011}
+
+
+def test_supply_points_refuse_a_missing_supply_or_a_collapsed_die():
+    with pytest.raises(Refused, match="VIN 2.5"):
+        tester.supply_points([1.6, 1.8, 3.3], [1.2, 1.2, 1.2], "27 C")
+    with pytest.raises(Refused, match="not regulating"):
+        tester.supply_points([1.6, 1.8, 2.5, 3.3], [1.2, 1.2, 0.0001, 1.2], "27 C")
+    with pytest.raises(Refused, match="supplies against"):
+        tester.supply_points([1.6, 1.8, 2.5, 3.3], [1.2, 1.2, 1.2], "27 C")
+
+
+def test_span_in_both_orders():
+    assert tester.span([1.1990, 1.2011, 1.2001]) == (1.1990, 1.2011)
+    assert tester.span([1.2011, 1.2001, 1.1990]) == (1.1990, 1.2011)
+    with pytest.raises(Refused):
+        tester.span([])
+
+
+def test_with_temp_replaces_the_one_temperature():
+    header = ".lib models mos_ss\n.temp -40\n.param vdd=1.6\n"
+    assert tester.with_temp(header, 27.0) == ".lib models mos_ss\n.temp 27\n.param vdd=1.6\n"
+    with pytest.raises(Refused, match="0 .temp"):
+        tester.with_temp(".lib models mos_ss\n", 27.0)
+    with pytest.raises(Refused, match="2 .temp"):
+        tester.with_temp(".temp 27\n.temp 105\n", 27.0)

@@ -156,3 +156,8 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: a 5 µm MIM made LVS find one cap_cmim short and its top-plate net merged with vin.
 - Cause: the script takes the top plate out 3 µm below the MIM's top and the bottom plate 2 µm above its bottom, so on a 5 µm MIM both Metal5 straps land at one height.
 - Fix: no MIM smaller than 8 µm. That device was later taken out of the circuit.
+
+## Tester: operating points away from the power-up
+- Symptom: the first trim bench at tt took four minutes on one die and then stopped. Its DC sweep at −40 °C fell back to a transient operating point and read VOUT near 0 V.
+- Cause: the sweeps took their node voltages from the power-up at 27 °C and 1.8 V. At another temperature, or at 1.6 V, those nodesets do not lead ngspice's operating point to the regulating state (bias on, clamp released), so gmin and source stepping fail.
+- Fix: the tester powers the die up by a transient at each temperature, and both sweeps of VIN start from 1.8 V, where the node voltages were taken. A run that falls back to a transient operating point, or reads VOUT outside 1.1 to 1.3 V, fails the bench. One die now takes 11 or 12 simulations and about 30 s.
