@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review-startup crossings plots clean
+.PHONY: all gmid test signoff check review-startup crossings rz-ends plots clean
 
 # MAIN JOB: the typical load step and its table, on the drawn core
 all: layout
@@ -52,9 +52,22 @@ crossings: $(VENV)/done
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
-# Main curves from the last full run of signoff/rolvo.toml
+# Outside CI: the loop at both end codes of RZ, where a die trimmed to an end
+# sits, at the corners of the output pole's range
+rz-ends: $(VENV)/done
+	signoff sim signoff/rolvo.toml loop --corner fast_hot,slow_cold --at iload=0.2m --at rz=0,7 \
+	  --out build/rz_ends
+	cat build/rz_ends/spec/table.md
+
+# Main curves from the last full run of signoff/rolvo.toml. A curve that can't be
+# drawn (no trim values yet) fails the target after the others are written.
 plots: $(VENV)/done
-	$(PYTHON) -m rolvo.plots build/signoff/rolvo/spec doc/plots
+	$(PYTHON) -m rolvo.plots build/signoff/rolvo/spec doc/plots --config signoff/rolvo.toml
+
+# Datasheet from the same run, the core's own run and signoff/pending
+.PHONY: datasheet
+datasheet: $(VENV)/done
+	$(PYTHON) -m rolvo.datasheet --run build/signoff/rolvo --core-run build/signoff/rolvo_core --out doc/datasheet.md
 
 # Drawn core from its netlist, with the kit's PCells (needs klayout and PDK_ROOT)
 .PHONY: layout layout-plot
