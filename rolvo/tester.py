@@ -210,6 +210,7 @@ class Die:
 
     def __init__(self, folder: Path, header: Path, netlist: Path):
         self.folder = folder.resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.header = header.read_text()
         self.netlist = netlist.resolve()
         title, circuit, _ = acbench.split_deck(DECK.read_text())
