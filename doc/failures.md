@@ -161,3 +161,8 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: the first trim bench at tt took four minutes on one die and then stopped. Its DC sweep at −40 °C fell back to a transient operating point and read VOUT near 0 V.
 - Cause: the sweeps took their node voltages from the power-up at 27 °C and 1.8 V. At another temperature, or at 1.6 V, those nodesets do not lead ngspice's operating point to the regulating state (bias on, clamp released), so gmin and source stepping fail.
 - Fix: the tester powers the die up by a transient at each temperature, and both sweeps of VIN start from 1.8 V, where the node voltages were taken. A run that falls back to a transient operating point, or reads VOUT outside 1.1 to 1.3 V, fails the bench. One die now takes 11 or 12 simulations and about 30 s.
+
+## Dropout read on too fast a ramp
+- Symptom: at slow_cold, 105 °C, the dropout bench gave 129.2 mV, while a DC sweep of the model's fitted re-arm put the 2 % point near 158 mV.
+- Cause: the bench lowered VIN at 7 mV/µs. The under-voltage comparator lags a falling VIN by about 4 µs, so the clamp shut the pass device 28 mV of VIN later than it would at DC, and the figure read low.
+- Fix: the bench now falls to 1.5 V in 30 µs and then by 1 mV/µs, in the same simulated time. The same die reads 150.7 mV at 105 °C and 144.6 mV at −40 °C (`signoff sim`, extracted core), about 4 mV short of DC.
