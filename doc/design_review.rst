@@ -38,13 +38,13 @@ Findings of the first review
    * - R5
      - A plain binary search stops a whole step off, and a die beyond the range ends silently at code 0 or 15.
      - erodes the trimmed margin
-     - The tester will keep the nearer of the codes either side and flag an end code more than half a step off.
-     - Not built yet: the tester and its unit tests (``trim-bench`` in ``signoff/pending``).
+     - The tester (``rolvo/tester.py``) reads the codes on both sides of the crossing after its search, keeps the nearer one, and flags an end code more than half a step off.
+     - ``tests/test_tester.py``: VOUT(code) tables crossing at 0.2 and 0.8 of a step, beyond each end, within half a step of each end, a falling table, and garbled or missing readings. Bench ``trim`` in CI, 30 samples at each corner: no die flagged, residual at 27 °C at most 4.17 mV (tt, sample 6, where the step from VT 7 to 8 is 8.4 mV), trimmed output 1.1955 to 1.2042 V.
    * - R6
      - Shorting Rz leaves a right-half-plane zero near 50 MHz; the loop keeps 50° and the fault escapes.
      - blocks the fault check
-     - The circuit fault is one Cc device on a misspelled node. The Rz short stays a recorded run outside CI.
-     - Not built yet: ``fault-cc-misspelled`` in ``signoff/pending`` (comes with the model).
+     - The circuit fault is one Cc device on a misspelled node (``tests/faults/cc_misspelled.patch``). The Rz short stays a recorded run outside CI.
+     - The faults check of ``signoff/rolvo.toml`` rebuilds the layout from the patched netlist, where the second MIM hangs from the gate alone, and must fail ``phase_margin``. Before it was entered, the patched copy gave 44.5° at fast_hot, 0.2 mA (71.1° without it), extracted core. At tt, 1 mA the model's phase margin moves from 104.3° to 80.6° with it, as the transistors' moves from 104.3° to 79.9° (``signoff sim signoff/rolvo.toml model --corner tt``, extracted core, fitted Cc 16.09 and 8.08 pF). The Rz short is in the table below.
    * - R7
      - A core drawn only for its own configuration would leave phase margin, PSRR and trimmed output on the schematic.
      - blocks rows on the extracted core
@@ -63,8 +63,8 @@ Findings of the first review
    * - R10
      - 200 pF needs 24 MIM devices, 133,000 µm², and gives 180 pF at the best-case corner.
      - minor
-     - The datasheet will state the load's area and capacitance at each corner.
-     - The benches load VOUT with the 24 devices of ``benches/fixture.inc`` (74.5 µm square, 5550 µm² each). The datasheet is not written yet.
+     - The datasheet states the load's area and capacitance at each corner.
+     - The benches load VOUT with the 24 devices of ``benches/fixture.inc`` (74.5 µm square, 5550 µm² each, 133,206 µm² in all). The ``model`` bench measures the load at each corner: 200.1 pF (tt), 220.0 pF (slow_cold, wcs) and 180.2 pF (fast_hot, bcs). ``doc/datasheet.md`` gives both.
 
 Switch resistance for R1, from ``signoff run signoff/rolvo.toml``, bench ``trim_switches`` (largest switch that is on; none is on at VT 15 and RZ 7):
 
@@ -317,6 +317,55 @@ Crossings
      - 0.20
 
 Every row holds at every crossing but ``line_peak``. The rise that comes 1 µs after a fall reaches 1.388 V at ss, 105 °C, 1.6 V, 1.381 V at ff with wcs passives and 1.338 V at ff, 105 °C, 1.6 V. That is the case already pending on the drawn core, and its row in ``signoff/pending`` carries these figures. The lowest output after a rise, 1.080 V at ss, 105 °C, holds its 1.08 V row by 0.3 mV. The bias, the trims, the loop and the re-arm keep wide margins at every crossing.
+
+Trim and loop model
+-------------------
+
+The tester trims every die at 27 °C, 1.8 V and 1 mA, and the ``loop`` bench sets the RZ code that the tester would set from the replica. The phase margin of a die trimmed to an end code was run outside CI with ``make rz-ends`` (extracted core, 0.2 mA, where the output pole is lowest):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RZ 0
+     - trimmed code
+     - RZ 7
+   * - fast_hot
+     - 67.0°
+     - 71.1° (code 5)
+     - 72.1°
+   * - slow_cold
+     - 82.9°
+     - 85.6° (code 2)
+     - 89.8°
+
+The Rz short of R6 was run outside CI on a copy of the schematic with both Cc devices from the gate straight to VOUT (``signoff sim signoff/rolvo.toml loop --schematic``, trimmed RZ code, 0.2 and 10 mA). It keeps at least 50.9°, so it is no fault, but it shows what the nulling resistor buys:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 mA, Rz shorted
+     - 0.2 mA, with Rz
+     - 10 mA, Rz shorted
+     - 10 mA, with Rz
+   * - tt
+     - 57.4°
+     - 79.4°
+     - 84.1°
+     - 111.1°
+   * - slow_cold
+     - 62.9°
+     - 86.2°
+     - 84.5°
+     - 109.7°
+   * - fast_hot
+     - 50.9°
+     - 71.7°
+     - 83.5°
+     - 113.2°
+
+The model fits its parameters at each corner from block simulations of the extracted core, the pass device and the divider at the 1 mA operating point. Combining the measured block admittances without any fit gave the transistors' loop within 0.01° while the model was built, so what the model loses comes from its lumped fits. Its dropout record reads the re-arm's DC threshold (about 158 mV at every corner), while the transistor figure comes from a falling ramp that the comparator lags by about 4 µs, so the two differ. Its gate floor is fitted at the dropout input, not at full overdrive, and the re-arm's hysteresis and release delay are not modelled.
 
 Netlist checks
 --------------

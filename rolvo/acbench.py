@@ -244,11 +244,9 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     bench = args[0]
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"acbench {bench}: {missing} is not set", file=sys.stderr)
+        folder, header, netlist = kit.signoff_paths()
+    except RuntimeError as error:
+        print(f"acbench {bench}: {error}", file=sys.stderr)
         return 1
     params = {}
     for name in ("iload", "vt", "rz"):

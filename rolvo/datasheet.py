@@ -232,6 +232,22 @@ class Config:
             raise DatasheetError(f"{shown(self.path)}: bench {bench} names cells {', '.join(unknown)} of no library")
         return cells
 
+    def own_blocks(self, bench: str) -> list[str]:
+        """Blocks of circuits/ that a deck holds as schematics of its own, outside the library.
+
+        A block that instantiates a library cell (the top level, rolvo) is not one.
+        """
+        entry = self.benches.get(bench, {})
+        if "deck" not in entry:
+            return []
+        library = {cell.lower() for cell in self.layouts}
+        blocks = []
+        for name in sorted(deck_instances(ROOT / entry["deck"], follow=False) - library):
+            path = ROOT / "circuits" / f"{name}.spice"
+            if path.is_file() and not deck_instances(path, top=False) & library:
+                blocks.append(name)
+        return blocks
+
 
 def read_toml(path: Path, chain: tuple = ()) -> dict:
     if path in chain:
@@ -303,8 +319,8 @@ def read_config(path: Path) -> Config:
     return Config(path, data.get("name", path.stem), data.get("kind", ""), corners, rows, benches, layouts)
 
 
-def deck_instances(path: Path, top: bool = True, seen: set | None = None) -> set[str]:
-    """Lower-case names of the subcircuits that a deck and its includes instantiate."""
+def deck_instances(path: Path, top: bool = True, seen: set | None = None, follow: bool = True) -> set[str]:
+    """Lower-case names of the subcircuits that a deck and, if followed, its includes instantiate."""
     seen = set() if seen is None else seen
     path = path.resolve()
     if path in seen:
@@ -336,7 +352,8 @@ def deck_instances(path: Path, top: bool = True, seen: set | None = None) -> set
         elif control:
             continue
         elif first.startswith(".inc") and len(tokens) > 1:
-            found |= deck_instances(path.parent / tokens[1].strip("'\""), False, seen)
+            if follow:
+                found |= deck_instances(path.parent / tokens[1].strip("'\""), False, seen)
         elif first.startswith("x"):
             nodes = [token for token in tokens[1:] if "=" not in token and token.lower() != "params:"]
             if nodes:
@@ -475,7 +492,7 @@ class Run:
             )
         return Source(
             tuple(cell for cell in cells if states[cell] == "extracted"),
-            tuple(cell for cell in cells if states[cell] == "schematic"),
+            tuple(cell for cell in cells if states[cell] == "schematic") + tuple(self.config.own_blocks(bench)),
         )
 
     def values(self) -> dict[str, list["Value"]]:

@@ -113,6 +113,20 @@ def spiceinit() -> str:
     return "\n".join(lines) + "\n"
 
 
+def signoff_paths() -> tuple[Path, Path, Path]:
+    """Run folder, corner header and netlist that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set")
+    return tuple(Path(os.environ[name]) for name in names)
+
+
+def print_figures(figures: dict) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def run_deck(deck: str, folder: Path, name: str = "run") -> str:
     """Run one deck in batch mode in its own folder and return its log."""
     if shutil.which("ngspice") is None:

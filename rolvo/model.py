@@ -4,7 +4,6 @@
 """
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -968,19 +967,11 @@ def main(argv: list[str] | None = None) -> int:
         print("usage: python3 -m rolvo.model", file=sys.stderr)
         return 2
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
-        result = run(folder, header, netlist)
+        result = run(*kit.signoff_paths())
     except (ModelError, acbench.BenchError, RuntimeError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    kit.print_figures(result)
     return 0
 
 

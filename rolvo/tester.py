@@ -4,7 +4,6 @@
 """
 
 import math
-import os
 import re
 import sys
 from collections.abc import Callable
@@ -351,19 +350,11 @@ def trim_die(die: Die) -> dict[str, float]:
 
 def main(argv: list[str] | None = None) -> int:
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"trim: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = trim_die(Die(folder, header, netlist))
+        figures = trim_die(Die(*kit.signoff_paths()))
     except (TesterError, acbench.BenchError, RuntimeError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    kit.print_figures(figures)
     return 0
 
 

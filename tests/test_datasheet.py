@@ -422,3 +422,10 @@ def test_command_fails_on_a_garbled_line(case):
     assert result.stderr.startswith("datasheet: ") and result.stderr.count("\n") == 1
     assert "row undershoot: value 'thirty' is not a number" in result.stderr
     assert not (case / "doc" / "datasheet.md").exists()
+
+
+def test_own_blocks_of_a_deck():
+    config = datasheet.read_config(datasheet.ROOT / "signoff" / "rolvo.toml")
+    assert config.own_blocks("trim_switches") == ["rolvo_comp"]
+    assert config.own_blocks("load_step") == []
+    assert config.own_blocks("loop") == []

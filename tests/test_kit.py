@@ -158,3 +158,26 @@ def test_corner_given_twice(tmp_path):
     path = write_limits(tmp_path, SLOW + SLOW.replace('kind = "models"\n', ""))
     with pytest.raises(CornerError, match="slow_cold is given twice"):
         kit.load_corners(path)
+
+
+# COMMAND BENCH ENVIRONMENT
+
+
+def test_signoff_paths_in_order(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    assert kit.signoff_paths() == (tmp_path, Path("/run/header.spice"), Path("/run/cells.spice"))
+
+
+def test_signoff_paths_refuse_a_missing_or_empty_name(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    monkeypatch.setenv("SIGNOFF_HEADER", "")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER, SIGNOFF_NETLIST not set"):
+        kit.signoff_paths()
+
+
+def test_print_figures(capsys):
+    kit.print_figures({"vout_min": 1.1955123, "vt_code": 7})
+    assert capsys.readouterr().out == "vout_min = 1.19551\nvt_code = 7\n"

@@ -79,6 +79,37 @@ The design review (`doc/design_review.rst`) records the cases that hold with thi
 - line-step dips under mismatch;
 - after a dip to 0.4 V at tt and slow_cold, the drawn core's clamp lets go 1.4 to 3.8 µs after the return, not after its delay (the output stays at or below 1.213 V).
 
+## Production trim
+
+Each die is trimmed once by `rolvo/tester.py`, at 27 °C, VIN 1.8 V and 1 mA, whatever the corner's own temperature and supply (the corner sets process, passives and the mismatch draw):
+
+1. Before the die is powered, the tester forces 100 µA into RREP from a 100 MΩ source through the probe's contact and reads the pin with a 10 MΩ meter.
+2. The RZ code comes from the table below.
+3. The die is powered up at VT 8, and VT is binary-searched on the measured VOUT. The codes on both sides of the crossing are then read, and the one nearer 1.200 V is kept. An end code more than half a step (3 mV) off is flagged.
+
+Rz is (13 + code) dR and the replica 16 dR of the same rppd, so a replica read as R gives Rz = (13 + code) R/16. Rz equals the replica's nominal R0 (3702.1 Ω, four units at typical rppd and 27 °C) at code 16 R0/R − 13, and the nearest code changes where that value is a half, at R = 16 R0/(13.5 + code).
+
+| Replica reading | RZ code | Rz/R0 across the band |
+|---|---|---|
+| above 4387.7 Ω | 0 | from 0.963 |
+| 4085.1 to 4387.7 Ω | 1 | 0.966 to 1.037 |
+| 3821.5 to 4085.1 Ω | 2 | 0.968 to 1.034 |
+| 3589.9 to 3821.5 Ω | 3 | 0.970 to 1.032 |
+| 3384.8 to 3589.9 Ω | 4 | 0.971 to 1.030 |
+| 3201.8 to 3384.8 Ω | 5 | 0.973 to 1.029 |
+| 3037.6 to 3201.8 Ω | 6 | 0.974 to 1.027 |
+| below 3037.6 Ω | 7 | up to 1.026 |
+
+Code 7 holds Rz for rppd 20 % low and code 0 for 23 % high. The trim holds Rz, not Rz·Cc, since the MIM spread of Cc is not measured.
+
+The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of a power-up transient at the same temperature, because the bias has a zero-current state and the clamp a latch. One die takes 11 or 12 simulations (the replica, a power-up at each temperature, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 30 s of CPU on the extracted core. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
+
+## Loop model
+
+`model/rolvo_loop.va` is a Verilog-A model of the loop, compiled by OpenVAF at run time. It has the error amplifier (gm1 with its tail current and offset, the mirror pole, output conductance to VIN and ground, gate capacitance, smooth swing limits between a gate floor and VIN), the line-step pull-up as a high-pass path from VIN, the under-voltage re-arm, Cc with Rz in series, the pass device as a smooth I(V) with Cgs and Cgd, the divider with its fb capacitance, and the load. The `model` bench (`rolvo/model.py`) fits its parameters at each corner from block simulations of the extracted core, the pass device and the divider at the 1 mA operating point, and at the trimmed RZ code. It then compares the model's phase margin at 1 mA with the transistors' (row model_agreement), and prints the model's dropout and PSRR beside the transistors' figures as records.
+
+The `yield` bench (`rolvo/population.py`) draws 1,000 model dies per corner with a fixed seed and puts each through the tester's own code. A model die's output is (VREF + Vos)(1 + (0.152 + 0.006 code)(1 + e)) + d(T, VIN), with the amplifier's offset Vos, the divider's ratio error e, the replica and the drift d over supply and temperature drawn together from the mean and covariance of the 30 trimmed dies at that corner (`model/spreads.toml`, written by `python3 -m rolvo.population fit`). Its figure comes from this model, not from transistors. The model takes each VT step as exactly 0.5 %, while the transistor runs show steps of 5.6 to 8.4 mV between neighbouring codes, so the model's residual after trim is at most 3 mV where the transistors' reaches 4.2 mV.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -95,7 +126,7 @@ The port order of `rolvo` is `vin vss vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep
 
 ## Getting started
 
-The project needs, on the machine: GNU make, Python 3.11 with venv, ngspice 45 with OSDI support, KLayout (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs, on the machine: GNU make, Python 3.11 with venv, ngspice 45 with OSDI support, OpenVAF (for the loop model), KLayout (for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`), and `signoff`, the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ```
 make          # main job: draws the core, then the typical load step and its table
@@ -113,7 +144,9 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 | `make test` | runs the unit tests alone |
 | `make crossings` | outside CI: each block's short bench at the crossings of the corner ranges |
 | `make review-startup` | outside CI: start-up at fast_hot for input ramps of 1 to 10 µs |
-| `make plots` | main curves from the last full run of `signoff/rolvo.toml` |
+| `make rz-ends` | outside CI: the loop at RZ codes 0 and 7 at fast_hot and slow_cold, 0.2 mA |
+| `make plots` | main curves in `doc/plots/` from the last full run of `signoff/rolvo.toml` |
+| `make datasheet` | `doc/datasheet.md` from the same run, the core's run and `signoff/pending` |
 
 ## Layout of the repository
 
@@ -122,7 +155,8 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 | `circuits/` | one hand-written SPICE subcircuit per block |
 | `benches/` | ngspice testbenches, one per figure group, and the shared fixture |
 | `layout/` | the gdstk script that draws the core, and its PCell and plot helpers |
-| `rolvo/` | gm/ID sweep, measurements, the small-signal bench runner, the rule check, plots |
+| `rolvo/` | gm/ID sweep, measurements, the small-signal bench runner, the tester, the model bench, the yield population, the rule check, plots and the datasheet |
+| `model/` | the Verilog-A loop model, and the spreads of the trimmed dies that the yield population draws from (generated) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, the attempt records of unmet rows, plots |
+| `doc/` | the datasheet (generated), design review, design failures, the attempt records of unmet rows, plots |
 | `tests/` | unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
