@@ -189,8 +189,8 @@ The S1 and S2 repairs added a mode (the re-arm) and new circuits to the amplifie
    * - F2
      - A rise 0.5 to 3 µs after a 1 µs fall peaked at 1.321 to 1.330 V (fast_hot, 0.2 mA), because the pull-up's hold node was still above its rest.
      - medium
-     - A switched 0.25 µA restore returns the hold node to rest after any fall, with the fall-proportional pull at about three quarters. On the schematic the case peaks at 1.301 V. On the drawn core it still peaks at 1.342 V (tt, 0.2 mA).
-     - ``line_step`` now has a rise 1 µs after a fall. Row ``line_peak`` stands in ``signoff/pending`` at 1.342 V, with three attempts recorded.
+     - A switched 0.25 µA restore returns the hold node to rest after any fall, with the fall-proportional pull at about three quarters. On the schematic the case peaks at 1.301 V. On the drawn core it still peaks at 1.343 V (tt, 0.2 mA).
+     - ``line_step`` now has a rise 1 µs after a fall. Row ``line_peak`` stands in ``signoff/pending`` at 1.343 V, with three attempts recorded.
    * - F3
      - After a fall slower than the pull-down's dead zone, the hold node stayed up to 0.56 V above VIN for 120 to 240 µs, and a fast rise then peaked at 1.744 V (slow_cold, 0.2 mA).
      - high

@@ -145,7 +145,7 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 ## Hold-node restore overshooting on the drawn core
 - Symptom: with the NMOS restore, the drawn core's line steps reached 1.72 V and 0.92 V.
 - Cause: on the drawn core the restore's detector node, a 50 nA comparison, lags by about 1 µs behind a fast fall. The full-strength restore then pulled the hold node far below its rest, and the pull-up copied that into the gate.
-- Fix: the restore is limited to 0.25 µA, and the fall-proportional pull handles fast falls. The rise 1 µs after a fall still peaks at 1.342 V on the drawn core, and line_peak stands pending after three recorded attempts.
+- Fix: the restore is limited to 0.25 µA, and the fall-proportional pull handles fast falls. The rise 1 µs after a fall still peaks at 1.343 V on the drawn core, and line_peak stands pending after three recorded attempts.
 
 ## Layout: side group shorted to the stack
 - Symptom: after a MIM was added, LVS found uvtap merged with clamp_n and a Metal3 spacing error at (97.2, 81.9).
