@@ -155,6 +155,11 @@ let last = v(vout)[length(v(vout)) - 1]
 echo vout = $&last
 .endc
 """
+# Some mismatched dies stop a power-up at -40 C with "timestep too small"
+# near the clamp's release when steps may reach 500 ns. Such a power-up is
+# run again with steps of at most 100 ns, as the other benches take them.
+SETTLE_FINE = SETTLE.replace("tran 100n 200u 0 500n", "tran 50n 200u 0 100n")
+TIMESTEP = "Timestep too small"
 MEASURE = """.control
 op
 echo vout = $&v(vout)
@@ -244,7 +249,12 @@ class Die:
         ic = self.folder / "settled.ic"
         ic.unlink(missing_ok=True)
         self.nodesets.pop(temp, None)
-        log = self.run(f"settle_{temp:g}", SETTLE, temp, params)
+        try:
+            log = self.run(f"settle_{temp:g}", SETTLE, temp, params)
+        except RuntimeError as error:
+            if TIMESTEP not in str(error):
+                raise
+            log = self.run(f"settle_{temp:g}_fine", SETTLE_FINE, temp, params)
         sane(echoed(log, "vout")[0], f"after power-up at {temp:g} C")
         if not ic.exists():
             raise TesterError("the power-up run wrote no settled.ic")

@@ -174,3 +174,47 @@ def test_with_temp_replaces_the_one_temperature():
         tester.with_temp(".lib models mos_ss\n", 27.0)
     with pytest.raises(Refused, match="2 .temp"):
         tester.with_temp(".temp 27\n.temp 105\n", 27.0)
+
+
+# POWER-UP
+
+
+def fake_die(tmp_path, failures):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rolvo_core vin vss\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n")
+    die = tester.Die(tmp_path / "run", header, netlist)
+    calls = []
+
+    def run(name, control, temp, params):
+        calls.append(control)
+        if failures:
+            raise RuntimeError(failures.pop(0))
+        (die.folder / "settled.ic").write_text(".ic v(vout) = 1.2011\n")
+        return "vout = 1.2011\n"
+
+    die.run = run
+    return die, calls
+
+
+def test_power_up_runs_a_stopped_transient_again_with_finer_steps(tmp_path):
+    die, calls = fake_die(tmp_path, ["ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 5.1e-05"])
+    die.power_up(8, 3, -40.0, 1.8)
+    assert calls == [tester.SETTLE, tester.SETTLE_FINE]
+    assert "tran 50n 200u 0 100n" in tester.SETTLE_FINE
+    assert ".nodeset v(vout)=1.2011" in die.nodesets[-40.0]
+
+
+def test_power_up_fails_on_any_other_error_or_a_second_stop(tmp_path):
+    die, calls = fake_die(tmp_path, ["ngspice failed: singular matrix"])
+    with pytest.raises(RuntimeError, match="singular"):
+        die.power_up(8, 3, -40.0, 1.8)
+    assert calls == [tester.SETTLE]
+
+    stop = "ngspice failed: Timestep too small"
+    die, calls = fake_die(tmp_path / "again", [stop, stop])
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        die.power_up(8, 3, -40.0, 1.8)
+    assert len(calls) == 2

@@ -165,4 +165,9 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 ## Dropout read on too fast a ramp
 - Symptom: at slow_cold, 105 °C, the dropout bench gave 129.2 mV, while a DC sweep of the model's fitted re-arm put the 2 % point near 158 mV.
 - Cause: the bench lowered VIN at 7 mV/µs. The under-voltage comparator lags a falling VIN by about 4 µs, so the clamp shut the pass device 28 mV of VIN later than it would at DC, and the figure read low.
-- Fix: the bench now falls to 1.5 V in 30 µs and then by 1 mV/µs, in the same simulated time. The same die reads 150.7 mV at 105 °C and 144.6 mV at −40 °C (`signoff sim`, extracted core), about 4 mV short of DC.
+- Fix: the bench now falls to 1.5 V in 90 µs and then by 1 mV/µs. The same die reads 150.7 mV at 105 °C and 144.7 mV at −40 °C (`signoff sim`, extracted core), about 4 mV short of DC. A first version fell to 1.5 V in 30 µs, which stopped the schematic at slow_cold, −40 °C (nominal and two of 30 samples) with "timestep too small" as the fall began.
+
+## Tester: a power-up that stops at −40 °C
+- Symptom: in a schematic run of the trim bench, 8 of 90 dies failed. Their power-up transient at −40 °C stopped with "timestep too small" near the clamp's release.
+- Cause: the tester's power-up lets ngspice take steps of up to 500 ns, to keep a die within about 30 s. The other benches take at most 100 ns.
+- Fix: a power-up that stops so is run again with steps of at most 100 ns. The failing die of tt, sample 20, then trims to VT 8 in 12 simulations.
