@@ -163,9 +163,10 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Fix: the tester powers the die up by a transient at each temperature, and both sweeps of VIN start from 1.8 V, where the node voltages were taken. A run that falls back to a transient operating point, or reads VOUT outside 1.1 to 1.3 V, fails the bench. One die now takes 11 or 12 simulations and about 30 s.
 
 ## Dropout read on too fast a ramp
-- Symptom: at slow_cold, 105 °C, the dropout bench gave 129.2 mV, while a DC sweep of the model's fitted re-arm put the 2 % point near 158 mV.
-- Cause: the bench lowered VIN at 7 mV/µs. The under-voltage comparator lags a falling VIN by about 4 µs, so the clamp shut the pass device 28 mV of VIN later than it would at DC, and the figure read low.
-- Fix: the bench now falls to 1.5 V in 90 µs and then by 1 mV/µs. The same die reads 150.7 mV at 105 °C and 144.7 mV at −40 °C (`signoff sim`, extracted core), about 4 mV short of DC. A first version fell to 1.5 V in 30 µs, which stopped the schematic at slow_cold, −40 °C (nominal and two of 30 samples) with "timestep too small" as the fall began.
+- Symptom: at slow_cold, 105 °C, the dropout bench gives 129.2 mV, while a DC sweep of the model's fitted re-arm puts the 2 % point near 158 mV.
+- Cause: the bench lowers VIN at 7 mV/µs. The under-voltage comparator lags a falling VIN by about 4 µs, so the clamp shuts the pass device 28 mV of VIN later than it would at DC, and the figure reads low.
+- Tried: falling to 1.5 V in 30 µs, or in 90 µs, and then by 1 mV/µs. The nominal dies then read 150.7 mV at 105 °C (30 µs fall) and 144.7 mV at −40 °C (90 µs fall) on the extracted core, and 157.7 and 154.3 mV on the schematic, about 4 mV short of DC. But both faster falls stopped the schematic at slow_cold, −40 °C with "timestep too small" (the nominal die and two of 30 samples at 30 µs, two samples at 90 µs), in the switching of the pull-up's hold-node restore as the fall begins. A fall at 7 mV/µs all the way down to the slow part would cost about 2.5 minutes of CI.
+- Fix: none. The bench keeps its 7 mV/µs ramp, which runs on every sample of both netlists, and the dropout figures are read as about 28 mV below DC. The rows hold 300 mV with over 100 mV to spare either way.
 
 ## Tester: a power-up that stops at −40 °C
 - Symptom: in a schematic run of the trim bench, 8 of 90 dies failed. Their power-up transient at −40 °C stopped with "timestep too small" near the clamp's release.
