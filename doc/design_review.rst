@@ -24,7 +24,7 @@ Findings of the first review
      - A pass device sized at −40 °C carries only 4 to 6 mA at ss, 105 °C and VIN 1.476 V, so dropout is about 400 mV.
      - blocks dropout at 105 °C
      - Sized at ss, 105 °C with the 0.55 V gate floor: 2.75 mA per mm there, so 6 mm (a 1.6 times margin) at L 0.5 µm.
-     - ``dropout`` at slow_cold, −40 and 105 °C, with 30 mismatch samples, in CI. The pass device alone reaches 86.4 mV at −40 °C and 101.8 mV at 105 °C (schematic, before the under-voltage re-arm). With the re-arm at 1.33 V the 2 % point is the re-arm's: 117.1 and 129.2 mV, 152.8 mV in the worst sample.
+     - ``dropout`` at slow_cold, −40 and 105 °C, with 30 mismatch samples, in CI. The pass device alone reaches 86.4 mV at −40 °C and 101.8 mV at 105 °C (schematic, before the under-voltage re-arm). With the re-arm at 1.33 V the 2 % point is the re-arm's: 117.1 and 129.2 mV, 152.8 mV in the worst sample. The bench's 7 mV/µs ramp runs about 4 µs ahead of the re-arm's comparator, so these read about 28 mV below DC. On a ramp of 1 mV/µs, outside CI, the nominal die read 144.7 and 150.7 mV.
    * - R3
      - A clamp released when the tail starts lets a 1 µs ramp couple the gate down through Cc, and VOUT peaks near 1.5 V (tt) and 2.3 V (fast_hot).
      - blocks startup_peak at ramp 1u

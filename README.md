@@ -31,24 +31,29 @@ The amplifier also keeps the gate where the pass device needs it when the input 
 
 ## Results
 
-The core is drawn (`layout/rolvo_core.py`, 246 × 295 µm, 72,700 µm², 143 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every row of `signoff/rolvo.toml` simulates the core from its Magic extraction (3.9 pF of wiring), with the pass device and the divider as schematics. The extracted column below is that CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources.
+The core is drawn (`layout/rolvo_core.py`, 246 × 295 µm, 72,700 µm², 143 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every bench of `signoff/rolvo.toml` that holds the core simulates it from its Magic extraction (3.9 pF of wiring), with the pass device and the divider as schematics; `trim_switches` holds the comp network as a schematic of its own, which at DC differs from the capacitance-only extraction in nothing. The extracted column below is the CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources. The generated datasheet (`doc/datasheet.md`) gives every row with its corner, conditions and source.
 
-Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives), at mid codes (VT 8, RZ 3). The worst corner is given, and mismatch rows take 30 fixed-seed samples at slow_cold.
+Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives). Every die runs at mid VT (code 8) and with the RZ code that the tester sets from its replica, except the trim rows, which trim it. The worst corner is given, and mismatch rows take 30 fixed-seed samples.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
 | Output error through the load step, tt | ≤ 12 mV | 1.97 mV | 2.88 mV | tt |
 | Output error through the load step | ≤ 24 mV | 2.56 mV | 2.88 mV | tt |
-| Dropout at 10 mA (set by the 1.33 V re-arm) | ≤ 300 mV | 153.5 mV | 129.2 mV | slow_cold, 105 °C |
+| Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1949 V | 1.1955 V | tt, sample 6 |
+| Highest output after trim, the same | ≤ 1.212 V | 1.2049 V | 1.2042 V | fast_hot, sample 28 |
+| Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) | | 1.1923 to 1.2103 V | 1.1901 to 1.2123 V | tt |
+| Dropout at 10 mA (set by the 1.33 V re-arm, read on a 7 mV/µs ramp) | ≤ 300 mV | 153.5 mV | 129.2 mV | slow_cold, 105 °C |
 | Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 152.8 mV | slow_cold, 105 °C |
-| Phase margin, 0.2 to 10 mA (Rz at code 3) | ≥ 45° | 70.3° | 69.8° | fast_hot, 0.2 mA |
+| Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 71.7° | 71.1° | fast_hot, 0.2 mA |
 | PSRR at DC, 1 mA | ≥ 45 dB | 65.9 dB | 65.9 dB | slow_cold |
 | PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.1 dB | 23.0 dB | slow_cold |
 | Ground current, no load | ≤ 60 µA | 35.2 µA | 35.2 µA | tt |
 | Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 55.7 µs | 62.8 µs | slow_cold, 1 µs |
 | Highest output during start-up | ≤ 1.32 V | 1.202 V | 1.203 V | fast_hot, 1 ms |
 | Core current after the ramp | ≥ 10 µA | 17.8 µA | 17.8 µA | slow_cold, 1 µs |
+| Model phase margin against the transistors', 1 mA (model) | ≤ 5° | 0.37° | 0.33° | fast_hot |
 | Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.7 mV | 39.2 mV | fast_hot |
+| Trimmed yield, 1,000 model dies a corner (stretch, model) | ≥ 99 % | 100 % | 100 % | every corner |
 | Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row, pending) | ≤ 1.32 V | 1.301 V | **1.343 V** | tt, 0.2 mA, rise 1 µs after a fall |
 | Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.141 V | 1.108 V | slow_cold, 10 mA |
 | Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.097 V | 1.108 V | slow_cold, 0.2 mA |
@@ -65,14 +70,20 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.4 µs | 75.5 µs | slow_cold |
 | Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.206 V | 1.208 V | slow_cold |
 | Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 17.0 µA | 16.9 µA | slow_cold |
-| Untrimmed output error through the load step, 30 samples (stretch) | ≤ 24 mV | 7.1 mV | 8.4 mV | slow_cold |
-| Output after trim, model agreement, trimmed yield | | not built | not built | `signoff/pending` |
 
-The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+The schematic figures of the dropout rows come from `signoff sim signoff/rolvo.toml dropout --schematic` on an earlier commit with the same circuits and deck. The model rows compare the model with the same run's transistors, and the yield comes from the model alone. The trimmed rows' worst dies sit at least 7.5 mV inside the ±1 % band; their residual at 27 °C reaches 4.2 mV where neighbouring VT codes lie 8.4 mV apart.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints:
-- The highest output on the rise that comes 1 µs after a 1 µs input fall: 1.343 V on the drawn core (1.301 V on the schematic). It has three recorded attempts in `doc/attempts/`.
-- The tester and trim bench, the Verilog-A loop model with its yield run, and the Cc fault.
+The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. The comparator lags the bench's 7 mV/µs ramp by about 4 µs, so these figures read about 28 mV below DC. On a ramp of 1 mV/µs (`signoff sim`, outside CI) the nominal die read 144.7 mV at −40 °C and 150.7 mV at 105 °C, extracted. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+
+What is not met stands in `signoff/pending`, which CI prints. It holds one row, the highest output on the rise that comes 1 µs after a 1 µs input fall: 1.343 V on the drawn core (1.301 V on the schematic). It has three recorded attempts in `doc/attempts/`. Every row, cell and fault of the specification is built.
+
+The planted faults are patches that the faults check of each configuration applies to a copy, and each must fail its item:
+
+| Fault | Patch | Must fail | Seen before it was entered |
+|---|---|---|---|
+| Start-up device of the bias tied off | `tests/faults/bias_start_cut.patch` | `bias_start` of `signoff/rolvo_core.toml` | the bias stays at zero current |
+| Bias group's guard ring drawn without ties | `tests/faults/nmos_ring_ties.patch` | the kit's DRC (LU.b), and `make rules` | 47.6 µm from a tie, against 20 µm |
+| One Cc device on a misspelled node | `tests/faults/cc_misspelled.patch` | `phase_margin` of `signoff/rolvo.toml` | 44.5° at fast_hot, 0.2 mA (71.1° without it); the model's phase margin at tt, 1 mA falls from 104.3° to 80.6° |
 
 The design review (`doc/design_review.rst`) records the cases that hold with thin margins:
 - a load step that lands on a fast input edge;
@@ -102,13 +113,13 @@ Rz is (13 + code) dR and the replica 16 dR of the same rppd, so a replica read a
 
 Code 7 holds Rz for rppd 20 % low and code 0 for 23 % high. The trim holds Rz, not Rz·Cc, since the MIM spread of Cc is not measured.
 
-The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of a power-up transient at the same temperature, because the bias has a zero-current state and the clamp a latch. One die takes 11 or 12 simulations (the replica, a power-up at each temperature, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 30 s of CPU on the extracted core. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
+The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of a power-up transient at the same temperature, because the bias has a zero-current state and the clamp a latch. One die takes 11 or 12 simulations (the replica, a power-up at each temperature, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 30 s of CPU on the extracted core. A power-up that stops with "timestep too small" is run once more with finer steps. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
 
 ## Loop model
 
 `model/rolvo_loop.va` is a Verilog-A model of the loop, compiled by OpenVAF at run time. It has the error amplifier (gm1 with its tail current and offset, the mirror pole, output conductance to VIN and ground, gate capacitance, smooth swing limits between a gate floor and VIN), the line-step pull-up as a high-pass path from VIN, the under-voltage re-arm, Cc with Rz in series, the pass device as a smooth I(V) with Cgs and Cgd, the divider with its fb capacitance, and the load. The `model` bench (`rolvo/model.py`) fits its parameters at each corner from block simulations of the extracted core, the pass device and the divider at the 1 mA operating point, and at the trimmed RZ code. It then compares the model's phase margin at 1 mA with the transistors' (row model_agreement), and prints the model's dropout and PSRR beside the transistors' figures as records.
 
-The `yield` bench (`rolvo/population.py`) draws 1,000 model dies per corner with a fixed seed and puts each through the tester's own code. A model die's output is (VREF + Vos)(1 + (0.152 + 0.006 code)(1 + e)) + d(T, VIN), with the amplifier's offset Vos, the divider's ratio error e, the replica and the drift d over supply and temperature drawn together from the mean and covariance of the 30 trimmed dies at that corner (`model/spreads.toml`, written by `python3 -m rolvo.population fit`). Its figure comes from this model, not from transistors. The model takes each VT step as exactly 0.5 %, while the transistor runs show steps of 5.6 to 8.4 mV between neighbouring codes, so the model's residual after trim is at most 3 mV where the transistors' reaches 4.2 mV.
+The `yield` bench (`rolvo/population.py`) draws 1,000 model dies per corner with a fixed seed and puts each through the tester's own code. A model die's output is (VREF + Vos)(1 + (0.152 + 0.006 code)(1 + e)) + d(T, VIN), with the amplifier's offset Vos, the divider's ratio error e, the replica and the drift d over supply and temperature drawn together from the mean and covariance of the 30 trimmed dies at that corner (`model/spreads.toml`, written by `python3 -m rolvo.population fit`). Its figure comes from this model, not from transistors. The model takes each VT step as exactly 0.5 %, while on transistors the steps vary with mismatch (5.6 and 8.4 mV from VT 6 to 7 and from 7 to 8 in tt, sample 6), so the model's residual after trim is at most 3 mV where the transistors' reaches 4.2 mV.
 
 ## Ports
 
