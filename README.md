@@ -33,7 +33,7 @@ The amplifier also keeps the gate where the pass device needs it when the input 
 
 The core is drawn (`layout/rolvo_core.py`, 246 × 295 µm, 72,700 µm², 143 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every bench of `signoff/rolvo.toml` that holds the core simulates it from its Magic extraction (3.9 pF of wiring), with the pass device and the divider as schematics; `trim_switches` holds the comp network as a schematic of its own, which at DC differs from the capacitance-only extraction in nothing. The extracted column below is the CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources. The generated datasheet (`doc/datasheet.md`) gives every row with its corner, conditions and source.
 
-Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives). Every die runs at mid VT (code 8) and with the RZ code that the tester sets from its replica, except the trim rows, which trim it. The worst corner is given, and mismatch rows take 30 fixed-seed samples.
+Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives). The benches run at mid codes (VT 8, RZ 3), except `loop` and `model`, which set the RZ code that the tester would set from the die's replica, and `trim`, which trims the die. The worst corner is given, and mismatch rows take 30 fixed-seed samples.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
