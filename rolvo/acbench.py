@@ -213,28 +213,43 @@ def compose(title: str, header: Path, netlist: Path, circuit: str, tail: str) ->
     )
 
 
+def netlist_cells(netlist: Path) -> set[str]:
+    """Lower-case names of the cells that the sign-off netlist gives."""
+    return {name.lower() for name, _ in subckt_sources(netlist)}
+
+
 # RUN
+
+
+def run_composed(title: str, header: Path, netlist: Path, circuit: str, tail: str, folder: Path, name: str) -> str:
+    """Compose a deck on the sign-off header and netlist, refuse it if it defines
+    a subcircuit twice, and run it in folder as NAME.sp; returns the log."""
+    deck = compose(title, header, netlist, circuit, tail)
+    check_subckts(deck, folder / f"{name}.sp")
+    return kit.run_deck(deck, folder, name)
+
+
+def refuse_transient_op(log: str, what: str) -> None:
+    """A run from settled nodesets whose operating point fell back to stepping
+    or to a transient one has left bistable nodes unsettled."""
+    if "Transient op" in log or "stepping" in log:
+        raise BenchError(f"{what}: the operating point did not converge from the settled nodesets")
 
 
 def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dict) -> None:
     deck_path = ROOT / "benches" / f"{bench}.sp"
     title, circuit, control = split_deck(deck_path.read_text())
-    given = {name.lower() for name, _ in subckt_sources(netlist)}
-    circuit = own_cells(set_params(circuit, params), deck_path.parent, given)
+    circuit = own_cells(set_params(circuit, params), deck_path.parent, netlist_cells(netlist))
 
-    settle = compose(title, header, netlist, circuit, SETTLE)
-    check_subckts(settle, folder / "settle.sp")
     ic_file = folder / "settled.ic"
     ic_file.unlink(missing_ok=True)
-    kit.run_deck(settle, folder, "settle")
+    run_composed(title, header, netlist, circuit, SETTLE, folder, "settle")
     if not ic_file.exists():
         raise BenchError("the settling run wrote no settled.ic")
 
-    small_signal = compose(title, header, netlist, circuit + "\n" + nodesets(ic_file.read_text()), control)
-    check_subckts(small_signal, folder / "small_signal.sp")
-    log = kit.run_deck(small_signal, folder, "small_signal")
-    if "Transient op" in log or "stepping" in log:
-        raise BenchError("the operating point did not converge from the settled nodesets")
+    circuit += "\n" + nodesets(ic_file.read_text())
+    log = run_composed(title, header, netlist, circuit, control, folder, "small_signal")
+    refuse_transient_op(log, bench)
 
 
 def main(argv: list[str] | None = None) -> int:

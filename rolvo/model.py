@@ -693,25 +693,20 @@ def settled_point(settled: Path) -> tuple[dict[str, float], str]:
 def run_blocks(folder: Path, header: Path, netlist: Path, settled: Path, code: int) -> dict[str, float]:
     """The block simulations in folder; returns the operating point with its DC readings."""
     vdd, _ = header_values(header.read_text())
-    given = {name.lower() for name, _ in acbench.subckt_sources(netlist)}
-    missing = {"rolvo_core", "rolvo_pass", "rolvo_divider"} - given
+    missing = {"rolvo_core", "rolvo_pass", "rolvo_divider"} - acbench.netlist_cells(netlist)
     if missing:
         raise ModelError(f"the netlist lacks {', '.join(sorted(missing))}")
     op, nodesets = settled_point(settled)
 
     circuit, control = blocks_deck(op, vdd, code, nodesets)
     circuit = f".include {BENCHES / 'fixture.inc'}\n" + circuit
-    deck = acbench.compose("rolvo blocks at the 1 mA operating point", header, netlist, circuit, control)
-    acbench.check_subckts(deck, folder / "blocks.sp")
-    log = kit.run_deck(deck, folder, "blocks")
-    if "Transient op" in log or "stepping" in log:
-        raise ModelError("blocks: the operating point did not converge from the settled nodesets")
+    log = acbench.run_composed("rolvo blocks at the 1 mA operating point", header, netlist, circuit, control,
+                               folder, "blocks")
+    acbench.refuse_transient_op(log, "blocks")
     op.update({name: echoed(log, name) for name in ECHOES}, vin=vdd)
 
     circuit, control = pass_deck(vdd)
-    deck = acbench.compose("rolvo pass device characteristic", header, netlist, circuit, control)
-    acbench.check_subckts(deck, folder / "pass.sp")
-    kit.run_deck(deck, folder, "pass")
+    acbench.run_composed("rolvo pass device characteristic", header, netlist, circuit, control, folder, "pass")
     return op
 
 
@@ -906,11 +901,9 @@ def model_figures(folder: Path, params: dict[str, float], vdd: float, temp: floa
 def run_dropout(folder: Path, header: Path, netlist: Path, code: int) -> dict[str, float]:
     deck_path = BENCHES / "dropout.sp"
     title, circuit, control = acbench.split_deck(deck_path.read_text())
-    given = {name.lower() for name, _ in acbench.subckt_sources(netlist)}
+    given = acbench.netlist_cells(netlist)
     circuit = acbench.own_cells(acbench.set_params(circuit, {"rz": str(code)}), deck_path.parent, given)
-    deck = acbench.compose(title, header, netlist, circuit, control)
-    acbench.check_subckts(deck, folder / "dropout.sp")
-    kit.run_deck(deck, folder, "dropout")
+    acbench.run_composed(title, header, netlist, circuit, control, folder, "dropout")
     return figures("dropout", folder / "dropout.dat", "dropout")
 
 

@@ -218,10 +218,9 @@ class Die:
         self.header = header.read_text()
         self.netlist = netlist.resolve()
         title, circuit, _ = acbench.split_deck(DECK.read_text())
-        given = {name.lower() for name, _ in acbench.subckt_sources(netlist)}
         self.title = title
         self.circuit = circuit
-        self.given = given
+        self.given = acbench.netlist_cells(netlist)
         self.runs = 0
         self.nodesets: dict[float, str] = {}
 
@@ -230,12 +229,9 @@ class Die:
         header.write_text(with_temp(self.header, temp))
         circuit = acbench.own_cells(acbench.set_params(self.circuit, params), DECK.parent, self.given)
         circuit += self.nodesets.get(temp, "")
-        deck = acbench.compose(self.title, header, self.netlist, circuit, control)
-        acbench.check_subckts(deck, self.folder / f"{name}.sp")
         self.runs += 1
-        log = kit.run_deck(deck, self.folder, name)
-        if "Transient op" in log or "stepping" in log:
-            raise TesterError(f"{name}: the operating point did not converge from the settled nodesets")
+        log = acbench.run_composed(self.title, header, self.netlist, circuit, control, self.folder, name)
+        acbench.refuse_transient_op(log, name)
         return log
 
     def read_replica(self) -> float:
