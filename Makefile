@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review-startup crossings rz-ends plots clean
+.PHONY: all gmid test signoff check review-startup crossings rz-ends spreads-check plots clean
 
 # MAIN JOB: the typical load step and its table, on the drawn core
 all: layout
@@ -58,6 +58,13 @@ rz-ends: $(VENV)/done
 	signoff sim signoff/rolvo.toml loop --corner fast_hot,slow_cold --at iload=0.2m --at rz=0,7 \
 	  --out build/rz_ends
 	cat build/rz_ends/spec/table.md
+
+# The yield population's spreads must be those of the last full run's trimmed
+# dies; a change that moves the trim makes this fail until they are refitted
+# (python3 -m rolvo.population fit build/signoff/rolvo/spec/trim).
+spreads-check: $(VENV)/done
+	$(PYTHON) -m rolvo.population fit build/signoff/rolvo/spec/trim --spreads build/spreads.toml
+	cmp model/spreads.toml build/spreads.toml
 
 # Main curves from the last full run of signoff/rolvo.toml. A curve that can't be
 # drawn (no trim values yet) fails the target after the others are written.

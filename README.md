@@ -156,6 +156,7 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 | `make crossings` | outside CI: each block's short bench at the crossings of the corner ranges |
 | `make review-startup` | outside CI: start-up at fast_hot for input ramps of 1 to 10 µs |
 | `make rz-ends` | outside CI: the loop at RZ codes 0 and 7 at fast_hot and slow_cold, 0.2 mA |
+| `make spreads-check` | refits the yield population's spreads from the last full run's trimmed dies and compares them with `model/spreads.toml` (CI runs it) |
 | `make plots` | main curves in `doc/plots/` from the last full run of `signoff/rolvo.toml` |
 | `make datasheet` | `doc/datasheet.md` from the same run, the core's run and `signoff/pending` |
 
