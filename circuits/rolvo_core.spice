@@ -1,9 +1,13 @@
 .include rolvo_bias.spice
 .include rolvo_ea.spice
 .include rolvo_comp.spice
+.include rolvo_limit.spice
+.include rolvo_clamp.spice
 
-.subckt rolvo_core vin vss vref fb gate vout rz0 rz1 rz2 rrep
+.subckt rolvo_core vin vss vref fb gate vout rz0 rz1 rz2 rrep vcg isense
 Xbias vin vss nbias rolvo_bias
 Xea vin vss nbias vref fb gate rolvo_ea
 Xcomp vin vss gate vout rz0 rz1 rz2 rrep rolvo_comp
+Xlim vin vss nbias gate vcg isense rolvo_limit
+Xclamp vin vss nbias vref fb gate vout rolvo_clamp
 .ends rolvo_core

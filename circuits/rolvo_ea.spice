@@ -53,26 +53,38 @@ XMI2N clamp_n rel_b vss vss sg13_hv_nmos w=1u l=0.6u
 XMI2S relsrc pdelay vin vin sg13_hv_pmos w=2u l=0.5u
 
 * UNDER-VOLTAGE RE-ARM
-* Below VIN = VREF/0.75 (1.33 V) the divider tap falls under vref, XMUA outruns
-* XMUB and uvlo rises, which clamps the gate and empties Crel: the clamp lets go
-* only a whole delay after VIN is back. At 10 mA the gate reaches its floor by
-* VIN = 1.3 V, so every lower input re-arms; the dropout point at 10 mA is then
-* this threshold, about 160 mV above the output. The comparison needs no bias
-* current, so it acts while the bias fades; below that rel follows VIN down.
-XRUV1 vin uvt1 vss rhigh w=0.5u l=100u       ; 0.27 MOhm a unit
-XRUV2 uvt1 uvtap vss rhigh w=0.5u l=100u
+* Below VIN = 1.1 V the amplifier has lost its headroom. The divider tap then
+* falls under vref, XMUA outruns XMUB and uvlo rises, which clamps the gate and
+* empties Crel: the clamp lets go only a whole delay after VIN is back. With
+* uvlo high XMUH opens and the tap drops from 10/11 to 10/12 of VIN, so VIN
+* must climb past about 1.2 V to clear it. That 0.1 V of hysteresis covers a
+* source resistance of 10 Ohm at 10 mA and ripple of 40 mV peak to peak.
+* Above 1.1 V a dip is ridden through in dropout, and the output side
+* (rolvo_clamp) bounds its return. The comparison needs no bias current, so it
+* acts while the bias fades; below that rel follows VIN down.
+XRUV1 vin uvs vss rhigh w=0.5u l=100u       ; 0.27 MOhm a unit, 3.2 MOhm in all
+XRUV2 uvs uvtap vss rhigh w=0.5u l=100u
 XRUV3 uvtap uvb1 vss rhigh w=0.5u l=100u
 XRUV4 uvb1 uvb2 vss rhigh w=0.5u l=100u
 XRUV5 uvb2 uvb3 vss rhigh w=0.5u l=100u
 XRUV6 uvb3 uvb4 vss rhigh w=0.5u l=100u
 XRUV7 uvb4 uvb5 vss rhigh w=0.5u l=100u
-XRUV8 uvb5 vss vss rhigh w=0.5u l=100u
+XRUV8 uvb5 uvb6 vss rhigh w=0.5u l=100u
+XRUV9 uvb6 uvb7 vss rhigh w=0.5u l=100u
+XRUV10 uvb7 uvb8 vss rhigh w=0.5u l=100u
+XRUV11 uvb8 uvb9 vss rhigh w=0.5u l=100u
+XRUV12 uvb9 vss vss rhigh w=0.5u l=100u
+XMUH uvs uvlo vin vin sg13_hv_pmos w=1u l=1u     ; shorts XRUV1 while VIN is good
 XMUA uvmir vref vss vss sg13_hv_nmos w=0.3u l=10u  ; 0.1 to 0.6 uA at vgs 1 V
 XMUB uvlo uvtap vss vss sg13_hv_nmos w=0.3u l=10u
 XMUP uvmir uvmir vin vin sg13_hv_pmos w=2u l=2u
 XMUQ uvlo uvmir vin vin sg13_hv_pmos w=2u l=2u
 XMRST rel uvlo vss vss sg13_hv_nmos w=2u l=0.6u
 XMUC clamp_n uvlo vss vss sg13_hv_nmos w=2u l=0.6u  ; clamps at once, ahead of rel
+
+* Ripple and glitches shorter than a few us do not reach the re-arm: uvlo
+* swings on 0.1 to 0.6 uA, so 1 pF on it takes 2 to 8 us.
+XCUV uvlo vss cap_cmim w=26u l=26u          ; 1 pF
 
 * GATE CLAMP
 * Holds the pass gate at VIN until release; 10 um overpowers the 20 uA tail

@@ -1,4 +1,4 @@
-.subckt rolvo_pass vin gate vout
+.subckt rolvo_pass vin gate vout vcg isense
 
 * PASS DEVICE
 * Sized at the dropout point: ss, 105 C, VIN 1.476 V, gate at the 0.55 V floor
@@ -7,9 +7,25 @@
 * carries 10 mA with a 1.6x margin for mismatch and a lower floor.
 XMP drain gate_inner source source sg13_hv_pmos w=6000u l=0.5u ng=600
 
+* CURRENT SENSE
+* One finger of the pass device on the same gate and source strap, 1/600 of
+* the output current. The source strap's drop moves the ratio unless both
+* share it.
+XMS sense gate_inner source source sg13_hv_pmos w=10u l=0.5u
+
+* The cascode holds the sense drain near the pass drain: XMR sits a Vsg
+* below the pass drain at 0.25 uA, and XMC, ten times wider, carries the
+* 30 to 70 uA of the sense finger at the limit, so its source lands within
+* about 0.1 V of the output. In a short vcg stops at ground and the sense
+* drain rises to one Vsg, which still leaves the sense finger saturated.
+XMR vcg vcg drain drain sg13_hv_pmos w=1u l=0.5u
+XMC isense vcg sense sense sg13_hv_pmos w=10u l=0.5u
+
 * ESTIMATED WIRE LOADS
 Rwire_in vin source 0.5          ; source bus, half of the 2 Ohm budget
 Rwire_out drain vout 0.5         ; drain bus
 Rwire_gate gate gate_inner 20    ; gate distribution over the finger array
 Cwire_gate gate_inner source 0.3p   ; gate bus beside the source straps
+Cwire_sense isense source 0.1p   ; sense line to the core, beside the source strap
+Cwire_vcg vcg source 0.1p       ; cascode bias from the core
 .ends rolvo_pass
