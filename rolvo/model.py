@@ -566,7 +566,9 @@ Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt=8 rz={code}
 * The gate is held a fixed drive below VIN. A large RC passes VIN's DC to the
 * holding source but none of its AC, so a supply sweep keeps the drive while
 * every AC run sees the gate at AC ground.
-Xcore vin 0 vref cfb cgate cvout rz0 rz1 rz2 rrep rolvo_core
+Xcore vin 0 vref cfb cgate cvout rz0 rz1 rz2 rrep cvcg cisense rolvo_core
+Vcvcg cvcg 0 0
+Vcisense cisense 0 0
 Vcfb cfb 0 DC {fb:.9g} AC 0
 Rtrack vin track 1
 Ctrack track 0 1e6
@@ -575,7 +577,10 @@ Vcgate cgate held DC {gate - vdd:.9g} AC 0
 Vcvout cvout 0 DC {vout:.9g} AC 0
 
 * PASS DEVICE
-Xpass pvin pgate pvout rolvo_pass
+* The sense finger's current goes to ground, as in the regulator.
+Xpass pvin pgate pvout pvcg pisense rolvo_pass
+Ipvcg pvcg 0 0.25u
+Vpisense pisense 0 0
 Vpvin pvin 0 DC {{vdd}} AC 0
 Vpgate pgate 0 DC {gate:.9g} AC 0
 Vpvout pvout 0 DC {vout:.9g} AC 0
@@ -623,7 +628,9 @@ def pass_deck(vdd: float) -> tuple[str, str]:
     blocks deck would solve the core at every point."""
     gates = pass_gates(vdd)
     circuit = f"""
-Xpass pvin pgate pvout rolvo_pass
+Xpass pvin pgate pvout pvcg pisense rolvo_pass
+Ipvcg pvcg 0 0.25u
+Vpisense pisense 0 0
 Vpvin pvin 0 DC {{vdd}}
 Vpgate pgate 0 DC {gates[0]:.9g}
 Vpvout pvout 0 DC {vdd:.9g}
