@@ -27,6 +27,14 @@ SETTLE_TOLERANCE = 0.02
 STARTUP_BAND = 0.02
 DIP_MIN = 0.1  # V
 EDGE_STILL = 1e-6  # V a sample, the input on a plateau
+SHORT_ON = 0.5  # S, the short has begun
+SHORT_HELD = 0.999  # S, the short is fully on
+SHORT_OFF = 1e-6  # S, zero but for rounding at the breakpoint
+SHORT_WINDOW = 5 * US  # the shortest plateau, and the ripple window before the release
+LIMIT_LEAD = 2 * US  # the reference before the load ramp
+LIMIT_FALL = 0.98
+RESTART_LEVEL = 1.0  # V
+EDGE_PLATEAU_MIN = 10 * US
 
 
 class MeasureError(ValueError):
@@ -134,15 +142,17 @@ def need_length(time: np.ndarray, length: float) -> None:
 # LOAD STEP
 
 
-def plateaus(time: np.ndarray, iload: np.ndarray) -> list[tuple[int, int]]:
-    """First and last index of every stretch within 1 % of its first sample for 20 us."""
+def plateaus(
+    time: np.ndarray, iload: np.ndarray, length: float = PLATEAU_MIN
+) -> list[tuple[int, int]]:
+    """First and last index of every stretch within 1 % of its first sample for length."""
     found = []
     start = 0
     while start < len(iload) - 1:
         level = iload[start]
         away = np.flatnonzero(np.abs(iload[start:] - level) > PLATEAU_TOLERANCE * abs(level))
         stop = start + away[0] - 1 if away.size else len(iload) - 1
-        if time[stop] - time[start] >= PLATEAU_MIN:
+        if time[stop] - time[start] >= length:
             found.append((start, stop))
             start = stop + 1
         else:
@@ -356,6 +366,128 @@ def line_step(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, 
     }
 
 
+# OUTPUT SHORT
+
+
+def short_phases(time: np.ndarray, gshort: np.ndarray) -> tuple[int, int, float]:
+    """Index of the short's start and of the release's start, and the time the release ends."""
+    on = np.flatnonzero(gshort >= SHORT_ON)
+    if on.size == 0:
+        raise MeasureError(f"no short: gshort never reaches {SHORT_ON:g} S")
+    held = np.flatnonzero(gshort >= SHORT_HELD)
+    if held.size == 0:
+        raise MeasureError(f"no plateau: gshort never reaches {SHORT_HELD:g} S")
+    release = int(held[-1])
+    before = np.flatnonzero(gshort[:release] < SHORT_HELD)
+    plateau = int(before[-1]) + 1 if before.size else 0
+    if time[release] - time[plateau] < SHORT_WINDOW:
+        held_us = (time[release] - time[plateau]) / US
+        raise MeasureError(f"no plateau: gshort held for {held_us:.3g} us, 5 us needed")
+    if release == len(gshort) - 1:
+        raise MeasureError("no release: gshort is still on at the end")
+    off = np.flatnonzero(gshort[release:] <= SHORT_OFF)
+    if off.size == 0:
+        raise MeasureError("gshort never returns to zero after the release")
+    k = release + int(off[0])
+    return int(on[0]), release, crossing(time[k - 1], time[k], gshort[k - 1], gshort[k], 0.0)
+
+
+def short(
+    time: np.ndarray, vout: np.ndarray, ivin: np.ndarray, gshort: np.ndarray
+) -> dict[str, float]:
+    start, release, released = short_phases(time, gshort)
+    ilimit = float(ivin[start : release + 1].max())
+    if ilimit <= 0:
+        raise MeasureError(f"ivin peaks at {1e3 * ilimit:.3g} mA in the short, sign is wrong")
+    ripple = window_span(time, ivin, time[release] - SHORT_WINDOW, time[release])
+    return {
+        "ilimit_ma": 1e3 * ilimit,
+        "ilimit_ripple_ma": 1e3 * ripple,
+        "vout_peak": float(vout[release:].max()),
+        "t_reg_us": max(0.0, regulation_entry(time, vout) - released) / US,
+    }
+
+
+# CURRENT LIMIT
+
+
+def limit(time: np.ndarray, iload: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    """The load current at which vout has fallen 2 % below its level before the ramp."""
+    start_level = iload[0] + PLATEAU_TOLERANCE * abs(iload[0])
+    moved = np.flatnonzero(iload > start_level)
+    if moved.size == 0:
+        raise MeasureError("the load never ramps up")
+    m = int(moved[0])
+    ramp = crossing(time[m - 1], time[m], iload[m - 1], iload[m], start_level)
+    if ramp - LIMIT_LEAD < time[0]:
+        raise MeasureError(f"the ramp starts at {ramp / US:.3g} us, 2 us before it needed")
+
+    level = LIMIT_FALL * window_mean(time, vout, ramp - LIMIT_LEAD, ramp)
+    fallen = np.flatnonzero(vout[m - 1 :] <= level)
+    if fallen.size == 0:
+        raise MeasureError(f"vout never falls to {level:.4f} V")
+    k = m - 1 + int(fallen[0])
+    if k == m - 1:
+        raise MeasureError(f"vout is already below {level:.4f} V where the ramp starts")
+    return {"iout_limit_ma": 1e3 * crossing(iload[k - 1], iload[k], vout[k - 1], vout[k], level)}
+
+
+# INPUT GLITCH
+
+
+def glitch(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    """vout from the start of the input's dip to the end."""
+    bottom = int(np.argmin(vin))
+    depth = vin[: bottom + 1].max() - vin[bottom]
+    if depth < DIP_MIN:
+        raise MeasureError(f"the input dips only {1e3 * depth:.3g} mV")
+    falls = [start for start, rising in edge_starts(vin) if not rising and start <= bottom]
+    if not falls:
+        raise MeasureError("the input's dip does not cross the middle of its swing")
+    after = vout[falls[-1] :]
+    return {"vout_dip": float(after.min()), "vout_peak": float(after.max())}
+
+
+# RE-ARM
+
+
+def rearm(time: np.ndarray, vin: np.ndarray, vout: np.ndarray) -> dict[str, float]:
+    """Falls of vout below 1.0 V after it first reaches 2 % under 1.200 V."""
+    level = VOUT_TARGET * (1 - STARTUP_BAND)
+    reached = np.flatnonzero(vout >= level)
+    if reached.size == 0:
+        raise MeasureError(f"vout never reaches {level:.3f} V")
+    k = int(reached[0])
+    if k == 0:
+        raise MeasureError(f"vout starts at {vout[0]:.4f} V, already regulated")
+    below = vout[k:] < RESTART_LEVEL
+    return {
+        "restarts": float(np.count_nonzero(below[1:] & ~below[:-1])),
+        "vin_start": crossing(vin[k - 1], vin[k], vout[k - 1], vout[k], level),
+    }
+
+
+# LOAD EDGES
+
+
+def load_edges(time: np.ndarray, iload: np.ndarray) -> tuple[int, int]:
+    """Index where the first falling load edge starts, and the first rising one after it."""
+    stretches = plateaus(time, iload, EDGE_PLATEAU_MIN)
+    levels = [iload[start : stop + 1].mean() for start, stop in stretches]
+    pairs = zip(stretches, levels, levels[1:])
+    edges = [(stop, after > before) for (_, stop), before, after in pairs]
+    falls = [stop for stop, rising in edges if not rising]
+    rises = [stop for stop, rising in edges if rising and falls and stop > falls[0]]
+    if not rises:
+        raise MeasureError(f"{len(stretches)} load plateau found, no fall then rise among them")
+    return falls[0], rises[0]
+
+
+def load_edge(time: np.ndarray, vout: np.ndarray, iload: np.ndarray) -> dict[str, float]:
+    fall, rise = load_edges(time, iload)
+    return {"vout_peak": float(vout[fall : rise + 1].max()), "vout_dip": float(vout[rise:].min())}
+
+
 # COMMAND LINE
 
 BENCHES = {
@@ -368,6 +500,11 @@ BENCHES = {
     "core_start": (core_start, ("time", "vin", "icore")),
     "brownout": (brownout, ("time", "vin", "vout")),
     "line_step": (line_step, ("time", "vin", "vout")),
+    "short": (short, ("time", "vout", "ivin", "gshort")),  # vin is recorded but not measured
+    "limit": (limit, ("time", "iload", "vout")),
+    "glitch": (glitch, ("time", "vin", "vout")),
+    "rearm": (rearm, ("time", "vin", "vout")),
+    "load_edge": (load_edge, ("time", "vout", "iload")),
 }
 
 

@@ -512,6 +512,274 @@ def test_line_step_short_record():
         measure.line_step(time, np.linspace(1.6, 3.3, 151), np.full_like(time, 1.2))
 
 
+def run_bench(tmp_path, capsys, bench, names, *columns):
+    """Write BENCH.dat, run the command line on it and read its figures back."""
+    write_dat(tmp_path, bench, names, *columns)
+    status = measure.main([bench, "--dir", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    lines = [line.split(" = ") for line in captured.out.splitlines()]
+    return {name: float(value) for name, value in lines}
+
+
+def triangle(time, at_us, height, half_us=0.1):
+    knots = np.array([at_us - half_us, at_us, at_us + half_us]) * US
+    return height * np.interp(time, knots, [0, 1, 0])
+
+
+def pwl(time, knots):
+    return np.interp(time, [t * US for t, _ in knots], [v for _, v in knots])
+
+
+# OUTPUT SHORT
+
+SHORT_KNOTS = [(0, 0), (10, 0), (10.01, 1), (30, 1), (31, 0), (60, 0)]
+SHORT_NAMES = ["time", "vin", "vout", "ivin", "gshort"]
+
+
+def short_record(peaks_ma=(40, 30), vout_peaks=(1.3, 1.22), gshort_knots=SHORT_KNOTS):
+    """A short from 10 to 30 us, released by 31 us (where np.interp leaves
+    gshort a few 1e-15 S above zero, as ngspice can at a breakpoint). ivin
+    sits at 25 mA in the short with peaks at 14 and 20 us and a 1 mA sine
+    from 24 us; outside the short it spikes to 45 mA at 5 us and 50 mA at
+    31.5 us. vout collapses in the short, peaks at 33 and 45 us and sits at
+    1.2 V between and after; a 1.35 V spike at 5 us comes before the short."""
+    time = np.linspace(0, 60 * US, 6001)
+    gshort = pwl(time, gshort_knots)
+    ivin = 1e-3 * pwl(time, [(0, 10), (10, 10), (10.5, 25), (30, 25), (31, 10), (60, 10)])
+    ivin += 1e-3 * (triangle(time, 5, 35) + triangle(time, 31.5, 35))
+    ivin += 1e-3 * (triangle(time, 14, peaks_ma[0] - 25) + triangle(time, 20, peaks_ma[1] - 25))
+    ringing = (time > 24 * US) & (time < 30 * US)
+    ivin += 1e-3 * np.where(ringing, np.sin(2 * np.pi * (time - 24 * US) / US), 0.0)
+    first, second = vout_peaks
+    vout = pwl(time, [(0, 1.2), (10, 1.2), (10.5, 0.05), (30, 0.05), (33, first), (37, 1.2),
+                      (44, 1.2), (45, second), (46, 1.2), (60, 1.2)])
+    vout += triangle(time, 5, 0.15)
+    return time, np.full_like(time, 1.8), vout, ivin, gshort
+
+
+@pytest.mark.parametrize(
+    "peaks, vout_peaks, entry_us",
+    [((40, 30), (1.3, 1.25), 45 + 0.026 / 0.05), ((30, 40), (1.25, 1.3), 45 + 0.076 / 0.1)],
+)
+def test_short(peaks, vout_peaks, entry_us):
+    time, _, vout, ivin, gshort = short_record(peaks, vout_peaks)
+    values = measure.short(time, vout, ivin, gshort)
+    assert values["ilimit_ma"] == pytest.approx(40.0, abs=1e-6)
+    assert values["ilimit_ripple_ma"] == pytest.approx(2.0, abs=1e-3)
+    assert values["vout_peak"] == pytest.approx(1.3, abs=1e-6)
+    # vout last enters 1.224 V on the way down from the 45 us peak; the release ends at 31 us
+    assert values["t_reg_us"] == pytest.approx(entry_us - 31, abs=1e-3)
+
+
+def test_short_command_line(tmp_path, capsys):
+    values = run_bench(tmp_path, capsys, "short", SHORT_NAMES, *short_record())
+    # 1.224 V is crossed at 36.04 us, down from 1.3 V at 33 us to 1.2 V at 37 us
+    expected = {"ilimit_ma": 40.0, "ilimit_ripple_ma": 2.0, "vout_peak": 1.3, "t_reg_us": 5.04}
+    assert values == pytest.approx(expected, abs=1e-3)
+
+
+def test_short_regulated_throughout():
+    time, _, _, ivin, gshort = short_record()
+    assert measure.short(time, np.full_like(time, 1.2), ivin, gshort)["t_reg_us"] == 0.0
+
+
+@pytest.mark.parametrize(
+    "knots, message",
+    [
+        ([(0, 0), (60, 0.4)], "no short"),
+        ([(0, 0), (10, 0), (10.01, 0.99), (30, 0.99), (31, 0), (60, 0)], "no plateau"),
+        ([(0, 0), (10, 0), (10.01, 1), (14, 1), (15, 0), (60, 0)], "no plateau"),
+        ([(0, 0), (10, 0), (10.01, 1), (60, 1)], "no release"),
+        ([(0, 0), (10, 0), (10.01, 1), (30, 1), (31, 0.01), (60, 0.01)], "never returns"),
+    ],
+)
+def test_short_bad_gshort(knots, message):
+    time, _, vout, ivin, gshort = short_record(gshort_knots=knots)
+    with pytest.raises(MeasureError, match=message):
+        measure.short(time, vout, ivin, gshort)
+
+
+def test_short_negative_current():
+    time, _, vout, ivin, gshort = short_record()
+    with pytest.raises(MeasureError, match="sign"):
+        measure.short(time, vout, -ivin, gshort)
+
+
+# CURRENT LIMIT
+
+LIMIT_NAMES = ["time", "iload", "vout"]
+
+
+def limit_record(vout_level=1.19, ramp_us=20, slope_ma_us=0.2):
+    """iload at 10 mA until ramp_us, then up by slope_ma_us mA a us. vout sits at
+    1.25 V until 10 us, then at vout_level until iload reaches 20 mA, and
+    falls 0.1 V/mA beyond; samples every 1 us."""
+    time = np.linspace(0, 120 * US, 121)
+    iload = 1e-3 * pwl(time, [(0, 10), (ramp_us, 10), (120, 10 + slope_ma_us * (120 - ramp_us))])
+    vout = np.interp(iload, [0, 20e-3, 40e-3], [vout_level, vout_level, vout_level - 2.0])
+    vout[time < 10 * US] = 1.25
+    return time, iload, vout
+
+
+@pytest.mark.parametrize("vout_level", [1.19, 1.21])
+def test_limit(vout_level):
+    # 2 % of the level before the ramp, at 0.1 V/mA, beyond 20 mA
+    values = measure.limit(*limit_record(vout_level))
+    assert values["iout_limit_ma"] == pytest.approx(20 + 0.2 * vout_level, abs=1e-6)
+
+
+def test_limit_command_line(tmp_path, capsys):
+    values = run_bench(tmp_path, capsys, "limit", LIMIT_NAMES, *limit_record())
+    assert values == pytest.approx({"iout_limit_ma": 20.238}, abs=1e-4)
+
+
+@pytest.mark.parametrize(
+    "ramp_us, slope, message",
+    [
+        (20, 0.0, "never ramps"),
+        (20, -0.05, "never ramps"),
+        (1, 0.2, "2 us"),
+        (20, 0.05, "never falls"),
+    ],
+)
+def test_limit_fails(ramp_us, slope, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.limit(*limit_record(ramp_us=ramp_us, slope_ma_us=slope))
+
+
+# INPUT GLITCH
+
+GLITCH_NAMES = ["time", "vin", "vout"]
+
+
+def glitch_record(dips=(1.10, 1.15), peaks=(1.25, 1.3), vin_low=1.3):
+    """vin dips from 1.6 V from 10 us, down by 10.5 us and back from 12.5 to
+    13 us. vout dips at 10.2 us, before vin crosses the middle of its swing,
+    and at 13.5 us, and peaks at 11.5 and 14 us; a start-up swing at 2 us
+    comes before the dip."""
+    time = np.linspace(0, 40 * US, 4001)
+    vin = pwl(time, [(0, 1.6), (10, 1.6), (10.5, vin_low), (12.5, vin_low), (13, 1.6), (40, 1.6)])
+    vout = np.full_like(time, 1.2) - triangle(time, 2, 0.3) + triangle(time, 3, 0.3)
+    vout -= triangle(time, 10.2, 1.2 - dips[0]) + triangle(time, 13.5, 1.2 - dips[1])
+    vout += triangle(time, 11.5, peaks[0] - 1.2) + triangle(time, 14, peaks[1] - 1.2)
+    return time, vin, vout
+
+
+@pytest.mark.parametrize("dips, peaks", [((1.10, 1.15), (1.3, 1.25)), ((1.15, 1.10), (1.25, 1.3))])
+def test_glitch(dips, peaks):
+    values = measure.glitch(*glitch_record(dips, peaks))
+    assert values == pytest.approx({"vout_dip": 1.10, "vout_peak": 1.3}, abs=1e-9)
+
+
+def test_glitch_command_line(tmp_path, capsys):
+    values = run_bench(tmp_path, capsys, "glitch", GLITCH_NAMES, *glitch_record())
+    assert values == pytest.approx({"vout_dip": 1.10, "vout_peak": 1.3}, abs=1e-6)
+
+
+@pytest.mark.parametrize("vin_low", [1.6, 1.55, 1.9])
+def test_glitch_needs_dip(vin_low):
+    with pytest.raises(MeasureError, match="dips only"):
+        measure.glitch(*glitch_record(vin_low=vin_low))
+
+
+# RE-ARM
+
+REARM_NAMES = ["time", "vin", "vout"]
+
+
+def rearm_record(end=1.2, top=1.2):
+    """vin ramps from 1 V by 5 mV/us with 20 mV of ripple. vout swings to 1.1 V
+    and back to 0.5 V first, reaches 1.176 V at 59.849 us and sits at top from
+    60.05 us, but for falls to 0.5 V, 0.95 V and 1.05 V; it ends at end."""
+    time = np.linspace(0, 200 * US, 2001)
+    vin = 1.0 + 0.005 * time / US + 0.02 * np.sin(2 * np.pi * time / (10 * US))
+    knots = [(0, 0), (30, 1.1), (40, 0.5), (50, 0), (60.05, top), (70, top), (80, 0.5), (90, top),
+             (110, 0.95), (120, top), (140, 1.05), (150, top), (190, top), (200, end)]
+    return time, vin, pwl(time, knots)
+
+
+@pytest.mark.parametrize("end, restarts", [(1.2, 2), (0.3, 3)])
+def test_rearm(end, restarts):
+    time, vin, vout = rearm_record(end)
+    values = measure.rearm(time, vin, vout)
+    assert values["restarts"] == restarts
+    assert values["vin_start"] == pytest.approx(np.interp(59.849 * US, time, vin), abs=1e-9)
+    assert values["vin_start"] == pytest.approx(1.299, abs=0.03)
+
+
+def test_rearm_command_line(tmp_path, capsys):
+    values = run_bench(tmp_path, capsys, "rearm", REARM_NAMES, *rearm_record())
+    assert list(values) == ["restarts", "vin_start"]
+    assert values["restarts"] == 2
+
+
+def test_rearm_never_regulates():
+    with pytest.raises(MeasureError, match="never reaches"):
+        measure.rearm(*rearm_record(end=1.17, top=1.17))
+
+
+# LOAD EDGES
+
+LOAD_EDGE_NAMES = ["time", "vout", "iload"]
+
+
+def load_edge_record(edge_us=0.1, peaks=(1.25, 1.28), dips=(1.1, 1.15), levels_ma=(10, 0.2, 10)):
+    """Load plateaus of 12, 12 and 16 us with edges of edge_us from 12 and 24 us.
+    vout peaks 50 ns into the falling edge and at 20 us, and dips 50 ns into
+    the rising edge and at 32 us. Outside their spans it peaks at 5 us, dips at
+    16 us and peaks at 36 us."""
+    time = np.linspace(0, 40 * US, 4001)
+    first, low, last = levels_ma
+    knots = [(0, first), (12, first), (12 + edge_us, low), (24, low), (24 + edge_us, last)]
+    iload = 1e-3 * pwl(time, knots + [(40, last)])
+    vout = np.full_like(time, 1.2) + triangle(time, 5, 0.15) - triangle(time, 16, 0.2)
+    vout += triangle(time, 36, 0.2)
+    vout += triangle(time, 12.05, peaks[0] - 1.2, 0.03) + triangle(time, 20, peaks[1] - 1.2)
+    vout -= triangle(time, 24.05, 1.2 - dips[0], 0.03) + triangle(time, 32, 1.2 - dips[1])
+    return time, vout, iload
+
+
+@pytest.mark.parametrize(
+    "edge_us, peaks, dips",
+    [(0.1, (1.28, 1.25), (1.1, 1.15)), (1.0, (1.25, 1.28), (1.15, 1.1))],
+)
+def test_load_edge(edge_us, peaks, dips):
+    values = measure.load_edge(*load_edge_record(edge_us, peaks, dips))
+    assert values == pytest.approx({"vout_peak": 1.28, "vout_dip": 1.1}, abs=1e-9)
+
+
+def test_load_edge_command_line(tmp_path, capsys):
+    values = run_bench(tmp_path, capsys, "load_edge", LOAD_EDGE_NAMES, *load_edge_record())
+    assert values == pytest.approx({"vout_peak": 1.28, "vout_dip": 1.1}, abs=1e-6)
+
+
+@pytest.mark.parametrize("levels", [(0.2, 10, 0.2), (10, 10, 10), (10, 0.2, 0.2)])
+def test_load_edge_needs_fall_then_rise(levels):
+    with pytest.raises(MeasureError, match="fall then rise"):
+        measure.load_edge(*load_edge_record(levels_ma=levels))
+
+
+# NEW BENCHES: A MISSING COLUMN
+
+
+@pytest.mark.parametrize(
+    "bench, names, missing",
+    [
+        ("short", ["time", "vin", "vout", "ivin", "ishort"], "gshort"),
+        ("limit", ["time", "i_load", "vout"], "iload"),
+        ("glitch", ["time", "v_in", "vout"], "vin"),
+        ("rearm", ["time", "vin", "v_out"], "vout"),
+        ("load_edge", ["time", "vout", "iout"], "iload"),
+    ],
+)
+def test_new_bench_missing_column(tmp_path, capsys, bench, names, missing):
+    time = np.linspace(0, 40 * US, 401)
+    write_dat(tmp_path, bench, names, time, *[np.full_like(time, 1.2)] * (len(names) - 1))
+    assert measure.main([bench, "--dir", str(tmp_path)]) == 1
+    assert f"missing column {missing} " in capsys.readouterr().err
+
+
 # COMMAND LINE
 
 
