@@ -1,17 +1,28 @@
 .subckt rolvo_clamp vin vss nbias vref fb gate vout
 
-* OVER-VOLTAGE COMPARATOR
-* The fb side is half the width of the vref side, so the pair balances with
-* fb about nUt ln 2 above vref, 25 to 30 mV or 3 % of the output. Above it
-* ovn falls and XMOG pulls the gate up. 1 uA of tail lets ovn fall within
-* about 20 ns. XMOG is small on purpose, because a stronger pull drove the
-* gate past its regulating level and the loop chattered.
-XMOT ovtail nbias vss vss sg13_hv_nmos w=20u l=4u   ; 1/2 unit, 1 uA
+* OVER-VOLTAGE BOOSTER
+* Once fb passes vref by nUt ln 2 (20 to 30 mV, about 2 % of the output) the
+* fb side of the pair outruns the mirror, and the excess flows through XMOD
+* and 50 times over through XMOG into the gate. It is a current booster, not
+* a comparator: a comparator driving the gate to VIN chattered with the pass
+* device at 10 mA. 1.5 uA of tail gives it about 1 mS of gain up to 75 uA.
+XMOT ovtail nbias vss vss sg13_hv_nmos w=30u l=4u   ; 3/4 unit, 1.5 uA
 XMOA ovn fb ovtail vss sg13_hv_nmos w=2u l=1u
 XMOB ovd vref ovtail vss sg13_hv_nmos w=4u l=1u
 XMOP ovd ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOQ ovn ovd vin vin sg13_hv_pmos w=1u l=1u
-XMOG gate ovn vin vin sg13_hv_pmos w=4u l=0.5u
+XMOD ovn ovn vin vin sg13_hv_pmos w=0.5u l=2u
+XMOG gate ovn vin vin sg13_hv_pmos w=25u l=1u
+
+* In regulation the mirror's surplus would pull ovn up to VIN, and the next
+* trip would wait while the pair's microamps swing it back by a threshold.
+* XMOC sinks that surplus instead and parks ovn just above XMOD's threshold,
+* one replica Vsg (XMOE1, ten times XMOD) below VIN, so XMOG leaks a few tens
+* of nA at rest and is on within 10 to 20 ns of a trip.
+XMOE1 epark epark vin vin sg13_hv_pmos w=5u l=2u
+XMOE2 ppark ppark epark epark sg13_hv_pmos w=1u l=1u
+XMOR ppark nbias vss vss sg13_hv_nmos w=1u l=4u      ; 1/40 unit, 50 nA
+XMOC vss ppark ovn ovn sg13_hv_pmos w=4u l=1u
 
 * RELEASE KICK
 * When a short clears, the output climbs from near zero within 0.1 us while

@@ -396,12 +396,14 @@ def short(
     time: np.ndarray, vout: np.ndarray, ivin: np.ndarray, gshort: np.ndarray
 ) -> dict[str, float]:
     start, release, released = short_phases(time, gshort)
-    ilimit = float(ivin[start : release + 1].max())
-    if ilimit <= 0:
-        raise MeasureError(f"ivin peaks at {1e3 * ilimit:.3g} mA in the short, sign is wrong")
+    peak = float(ivin[start : release + 1].max())
+    if peak <= 0:
+        raise MeasureError(f"ivin peaks at {1e3 * peak:.3g} mA in the short, sign is wrong")
+    settled = window_mean(time, ivin, time[release] - SHORT_WINDOW, time[release])
     ripple = window_span(time, ivin, time[release] - SHORT_WINDOW, time[release])
     return {
-        "ilimit_ma": 1e3 * ilimit,
+        "ilimit_ma": 1e3 * settled,
+        "ipeak_ma": 1e3 * peak,
         "ilimit_ripple_ma": 1e3 * ripple,
         "vout_peak": float(vout[release:].max()),
         "t_reg_us": max(0.0, regulation_entry(time, vout) - released) / US,

@@ -565,7 +565,9 @@ def short_record(peaks_ma=(40, 30), vout_peaks=(1.3, 1.22), gshort_knots=SHORT_K
 def test_short(peaks, vout_peaks, entry_us):
     time, _, vout, ivin, gshort = short_record(peaks, vout_peaks)
     values = measure.short(time, vout, ivin, gshort)
-    assert values["ilimit_ma"] == pytest.approx(40.0, abs=1e-6)
+    # the ripple's sine spans whole periods over the last 5 us, so the mean is the 25 mA plateau
+    assert values["ilimit_ma"] == pytest.approx(25.0, abs=1e-3)
+    assert values["ipeak_ma"] == pytest.approx(40.0, abs=1e-6)
     assert values["ilimit_ripple_ma"] == pytest.approx(2.0, abs=1e-3)
     assert values["vout_peak"] == pytest.approx(1.3, abs=1e-6)
     # vout last enters 1.224 V on the way down from the 45 us peak; the release ends at 31 us
@@ -575,7 +577,8 @@ def test_short(peaks, vout_peaks, entry_us):
 def test_short_command_line(tmp_path, capsys):
     values = run_bench(tmp_path, capsys, "short", SHORT_NAMES, *short_record())
     # 1.224 V is crossed at 36.04 us, down from 1.3 V at 33 us to 1.2 V at 37 us
-    expected = {"ilimit_ma": 40.0, "ilimit_ripple_ma": 2.0, "vout_peak": 1.3, "t_reg_us": 5.04}
+    expected = {"ilimit_ma": 25.0, "ipeak_ma": 40.0, "ilimit_ripple_ma": 2.0, "vout_peak": 1.3,
+                "t_reg_us": 5.04}
     assert values == pytest.approx(expected, abs=1e-3)
 
 

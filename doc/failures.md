@@ -172,3 +172,43 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: in a schematic run of the trim bench, 8 of 90 dies failed. Their power-up transient at −40 °C stopped with "timestep too small" near the clamp's release.
 - Cause: the tester's power-up lets ngspice take steps of up to 500 ns, to keep a die within about 30 s. The other benches take at most 100 ns.
 - Fix: a power-up that stops so is run again with steps of at most 100 ns. The failing die of tt, sample 20, then trims to VT 8 in 12 simulations.
+
+## Release of a limited short overshooting at fast_hot
+- Symptom: with the current limit alone, a 1 Ω short released over 1 µs took the output to 1.455 V at fast_hot, 0.2 mA (schematic). At 10 mA and at the other corners it stayed under 1.21 V.
+- Cause: the limit holds the gate about 0.6 V below its regulating level at 40 mA. When the short's conductance falls through its last few per cent, the output climbs from 0.5 to 1.2 V within 60 ns, and Cc behind Rz cannot lift the gate that far that fast.
+- Fix: the release kick in `rolvo_clamp`, a 1 pF MIM from the output onto an NMOS held at ground by 0.27 MΩ, which pulls the gate up once the output has risen about 0.6 V within a few hundred ns. The release then peaks at 1.22 to 1.24 V.
+
+## Output shunt pulling the output down after a trip
+- Symptom: a first output clamp sank the output through a 20 µm NMOS while a comparator on fb was tripped. After the short's release at fast_hot the output fell from 1.29 to 0.21 V within 50 ns.
+- Cause: at VIN 3.3 V the shunt sank several mA, and the 0.25 µA comparator let go 50 ns after fb had fallen back.
+- Fix: no shunt. The minimum load of 0.2 mA takes 200 pF from 1.32 back to 1.2 V within about 0.12 µs, and the divider alone within 2.4 µs.
+
+## Clamp to VIN stranding the gate on a rising input
+- Symptom: with the comparator's trip pulling the gate to VIN through an inverter chain, a rise of VIN 20 µs after a slow fall took the output to 0.745 V at slow_cold, 0.2 mA.
+- Cause: the comparator let go 80 ns after the output had fallen back, with the gate at VIN. The line-step pull-up then carried the gate up with VIN, and the amplifier's 20 µA could not bring it back down while VIN still rose.
+- Fix: the gate is never pulled all the way to VIN on a trip (next entries).
+
+## Over-voltage comparator chattering with the pass device
+- Symptom: a 1 µA comparator driving a 4 µm PMOS onto the gate held brown-out returns to 1.31 V, but on line steps at slow_cold and 10 mA the output swung between 1.0 and 1.3 V at about 70 ns a cycle.
+- Cause: a relay with 20 ns of delay around the pass device, whose 80 mS at 10 mA moves the output by 0.15 V for 30 mV on the gate. A stronger pull-up or hysteresis made the cycles larger.
+- Fix: a current booster instead of a comparator (next entry).
+
+## Over-voltage booster too slow to start
+- Symptom: a booster that mirrors the pair's excess current 100 times onto the gate left a 20 µs dip to 1.3 V at ss, 105 °C, 10 mA peaking at 1.352 V, the same as with no booster.
+- Cause: in regulation the mirror's surplus held the booster's node at VIN, and the pair's microamps needed about 120 ns to swing it down by a threshold into a 100 µm gate.
+- Fix: a replica Vsg parks the node just above the booster's threshold (XMOC, XMOE1, XMOE2), and the mirror is 50 times from a 0.5 µm diode. The same dip now peaks at 1.309 V, and no line step dips below 1.097 V (schematic).
+
+## Slope detectors on the output
+- Symptom: capacitive detectors of the output's rise, meant to catch a return from dropout within 20 ns, either did not fire (a 1 pF coupling into an NMOS diode biased at 6 nA) or fired on the recovery after a fast input fall and took the output down to 0.435 V (the same coupling biased near its threshold).
+- Cause: at nanoamps the diode's resistance against 1 pF is microseconds, so the node follows the output until it has risen a quarter of a volt. Biased nearer its threshold, the detector cannot tell a return from dropout from the loop's own recovery.
+- Fix: none of them is in the circuit. Only the release kick, which needs a rise of about 0.6 V, is kept.
+
+## Sense finger reading low at VIN 1.6 V
+- Symptom: at VIN 1.6 V the output kept within 2 % up to 60 mA at tt and fast_hot, though the limit held 28 and 40 mA in a short.
+- Cause: the cascode XMC was ten times wider than its bias diode XMR but carried a hundred times its current, so the sense drain sat 0.25 V above the output. With 0.42 V across the pass device the sense finger was deeper in triode and read low.
+- Fix: XMC a hundred times wider. The 2 % point is now 17.7 mA at slow_cold and 43 mA at fast_hot (schematic).
+
+## Input current when a short first lands
+- Symptom: for about 0.1 µs after the 1 Ω short closes, the input current peaks at 62 to 116 mA before the limit holds 20 to 43 mA.
+- Cause: the output falls 1.2 V within 5 ns, and Cc pulls the gate down with it, so the pass device is briefly fully on. The limit's pull-up takes it back within about 0.15 µs.
+- Fix: none in the circuit. The row `current_limit` holds the current the limit settles to, and the stretch row `limit_peak` prints the first peak against the same 50 mA.
