@@ -35,6 +35,10 @@ GROUPS = [
          "xcomp.xin2", "xcomp.xon2", "xea.xmfb1", "xea.xmfb2", "xea.xmfa", "xea.xmfr",
          "xea.xmfl", "xea.xmfn", "xea.xmsb", "xea.xmsin", "xea.xmsr", "xea.xmsl", "xea.xmpsr", "xea.xmpdn"],
     ]),
+    ("nlimit", "vss", [  # tall devices at the row's ends, within 20 um of the ring's sides (LU.b)
+        ["xlim.xmx1", "xlim.xmx2", "xlim.xmlb", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
+         "xclamp.xmot"],
+    ]),
     ("tail", "vss", [
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(1, 6)] + ["~xea.xmt1"],
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(6, 11)] + ["~xea.xmt1"],
@@ -52,7 +56,7 @@ GROUPS = [
     ("pmisc", "vin", [
         ["xbias.xmpd", "xbias.xmpm", "xea.xmrd", "xea.xmrc", "xea.xmsd", "xea.xmpu",
          "xea.xmcl", "xea.xmih", "xea.xmi1p", "xea.xmi2p", "xea.xmi2s", "xea.xmsm", "xea.xmsip", "xea.xmup", "xea.xmuq",
-         "xcomp.xip0", "xcomp.xop0", "xcomp.xip1", "xcomp.xop1", "xcomp.xip2", "xcomp.xop2",
+         "xea.xmuh", "xcomp.xip0", "xcomp.xop0", "xcomp.xip1", "xcomp.xop1", "xcomp.xip2", "xcomp.xop2",
          "xea.xmfb", "xea.xmfd", "xea.xmfc"],
     ]),
     ("startup", "vin", [
@@ -64,12 +68,17 @@ GROUPS = [
         ["xcomp.xsw0", "xcomp.xsw1", "xcomp.xsw2"],
     ]),
     ("divider", "vss", [
-        ["~xea.xruv1"] + [f"xea.xruv{k}" for k in range(1, 9)] + ["~xea.xruv1"],
+        ["~xea.xruv1", "xclamp.xrk"] + [f"xea.xruv{k}" for k in range(1, 13)] + ["~xea.xruv1"],
+    ]),
+    ("plimit", "vin", [  # as nlimit, for LU.a
+        ["xlim.xmlg", "xlim.xmld", "xlim.xmlr", "xlim.xmlt", "xclamp.xmop", "xclamp.xmoq", "xclamp.xmkl",
+         "xclamp.xmkg", "xclamp.xmog"],
     ]),
 ]
-SIDE_GROUPS = {"divider"}  # beside the small MIMs, not in the stack
+SIDE_GROUPS = {"divider", "plimit"}  # beside the small MIMs, not in the stack
 SIDE_TRIES = 200        # 0.1 um steps up for a side group's tracks
-MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall"]  # column, top first
+MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall", "xea.xcuv",
+        "xclamp.xck"]  # column, top first
 
 # Trunks run left to right in this order, then the other ports, then the rest
 # by name; tracks stack the same way. It keeps the amplifier inputs (fb, vref)
@@ -97,6 +106,7 @@ VIA = 0.19
 ENDCAP = 0.145         # half a via and 0.05
 LONG_RESISTOR = 20.0   # an rppd longer than this lies on its side
 SIDE_GAP = 2.0         # MIM to a group drawn beside it
+MIM_SIDE = 8.0         # below this the two plates' Metal5 straps meet
 
 MODELS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd", "rhigh": "rhigh",
           "cap_cmim": "cmim"}
@@ -180,6 +190,11 @@ def check_table(devices):
             elif nets[-1] != ring:
                 problems.append(f"{path}: body on {nets[-1]}, but the {name} ring is {ring}")
     problems += [f"{p}: only MIMs go in MIMS" for p in MIMS if p in devices and devices[p]["pcell"] != "cmim"]
+    for path in MIMS:
+        if path in devices and devices[path]["pcell"] == "cmim":
+            side = min(float(devices[path]["params"][k].rstrip("u")) for k in ("w", "l"))
+            if side < MIM_SIDE:
+                problems.append(f"{path}: a side of {side:g} um, under the {MIM_SIDE:g} um its plate straps need")
     if problems:
         raise SystemExit("placement table and netlist differ:\n  " + "\n  ".join(problems))
 
@@ -273,9 +288,10 @@ def ladder_ends(nets):
 
 
 def ladder_pins(items, nets, ring, elsewhere, first_row):
-    # Shared ends are strapped on Metal1, so only the top ends that leave the
-    # row get a track. A bottom end cannot reach the channel past its own body:
-    # it must be strapped, or sit on the ring net and drop to the ring.
+    # Shared ends are strapped on Metal1, so only the ends that leave the row
+    # get a track. A bottom end cannot reach the channel past its own body: it
+    # sits on the ring net and drops to the ring, or it is strapped to its
+    # right-hand neighbour and leaves from the strap, up the gap between them.
     ends = ladder_ends(nets)
     pins = []
     for k, item in enumerate(items):
@@ -283,12 +299,13 @@ def ladder_pins(items, nets, ring, elsewhere, first_row):
         item["ties"] = []
         bottom, top = ends[k]
         joined = [j for j in (k - 1, k + 1) if 0 <= j < len(items) and ends[j][0] == bottom]
-        if not joined:
-            if bottom != ring or not first_row:
-                raise SystemExit(f"ladder unit {k}: bottom end on {bottom} has no neighbour to join")
+        if bottom == ring and first_row:
             item["ties"].append((low[0], low[2], low[3]))
-        elif bottom in elsewhere:
-            raise SystemExit(f"ladder unit {k}: bottom end on {bottom} is needed outside the ladder")
+        elif not joined:
+            raise SystemExit(f"ladder unit {k}: bottom end on {bottom} has no neighbour to join")
+        elif bottom in elsewhere and k + 1 in joined and k - 1 not in joined:
+            gap = (item["dx"] + low[2] + items[k + 1]["dx"] + low[0]) / 2
+            pins.append((gap, item, (low[1] + low[3]) / 2, bottom))
         for head, side in ((low, 0), (high, 1)):
             if k + 1 < len(items) and ends[k + 1][side] == ends[k][side]:
                 reach = items[k + 1]["dx"] - item["dx"] + head[2]
