@@ -19,7 +19,7 @@ Bsink vout 0 I = 10m * min(max(V(vout), 0) / 0.2, 1)
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
-tran 100n 2.01m 0 500n
+tran 100n 2.01m 0 200n
 let vin = v(vin)
 let vout = v(vout)
 wrdata rearm.dat vin vout

@@ -20,9 +20,9 @@ XMOG gate ovn vin vin sg13_hv_pmos w=25u l=1u
 * one replica Vsg (XMOE1, ten times XMOD) below VIN, so XMOG leaks a few tens
 * of nA at rest and is on within 10 to 20 ns of a trip.
 XMOE1 epark epark vin vin sg13_hv_pmos w=5u l=2u
-XMOE2 ppark ppark epark epark sg13_hv_pmos w=1u l=1u
+XMOE2 ppark ppark epark vin sg13_hv_pmos w=1u l=1u
 XMOR ppark nbias vss vss sg13_hv_nmos w=1u l=4u      ; 1/40 unit, 50 nA
-XMOC vss ppark ovn ovn sg13_hv_pmos w=4u l=1u
+XMOC vss ppark ovn vin sg13_hv_pmos w=4u l=1u
 
 * RELEASE KICK
 * When a short clears, the output climbs from near zero within 0.1 us while

@@ -4,19 +4,22 @@
 XMRB vcg nbias vss vss sg13_hv_nmos w=5u l=4u     ; 1/8 unit, 0.25 uA through XMR from the output
 
 * SENSE CURRENT, SCALED DOWN
-XMX1 isense isense vss vss sg13_hv_nmos w=64u l=1u
-XMX2 ld isense vss vss sg13_hv_nmos w=2u l=1u       ; 1/32 of the sense current
+XMX1 isense isense vss vss sg13_hv_nmos w=88u l=2u ng=22   ; fingers of XMX2
+XMX2 ld isense vss vss sg13_hv_nmos w=4u l=2u       ; 1/22 of the sense current
 
 * THRESHOLD
-* One bias unit (2 uA at tt) against 1/32 of the sense finger puts the limit
-* near 600 x 32 = 19,200 units, 19 mA at slow_cold and 43 mA at fast_hot in a
+* One bias unit (2 uA at tt) against 1/22 of the sense finger puts the limit
+* near 600 x 22 = 13,200 units, 21 mA at slow_cold and 40 mA at fast_hot in a
 * short, where the bias current is lowest and highest. With the output 2 %
 * low at VIN 1.6 V the amplifier pulls less and the sense finger reads a
-* little low, so the load can reach 17 mA at slow_cold. The threshold follows
+* little low, so the load can reach 19 mA at slow_cold. The threshold follows
 * the bias, so the window between the two ends is the bias spread alone.
+* Every mirror here runs at L = 2 to 4 um: at 1 um the 2 % point spread by
+* 10 % (one sigma) over mismatch at slow_cold, and the two ends of the window
+* tracked each other worse.
 XMLB pth nbias vss vss sg13_hv_nmos w=5u l=4u       ; 1/8 unit, 0.25 uA
-XMLR pth pth vin vin sg13_hv_pmos w=1u l=2u
-XMLT ld pth vin vin sg13_hv_pmos w=8u l=2u          ; 8 x XMLR, one unit
+XMLR pth pth vin vin sg13_hv_pmos w=2u l=4u
+XMLT ld pth vin vin sg13_hv_pmos w=16u l=4u         ; 8 x XMLR, one unit
 
 * GATE PULL-UP
 * Only the sense current above the threshold reaches XMLD, so in regulation

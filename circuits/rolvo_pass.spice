@@ -14,14 +14,15 @@ XMP drain gate_inner source source sg13_hv_pmos w=6000u l=0.5u ng=600
 XMS sense gate_inner source source sg13_hv_pmos w=10u l=0.5u
 
 * The cascode holds the sense drain near the pass drain. XMR sits a Vsg
-* below the pass drain at 0.25 uA, and XMC, a hundred times wider, carries the
-* 30 to 70 uA of the sense finger at the limit at about the same density, so
-* its source lands near the output. With XMC only ten times wider the sense
-* drain sat 0.25 V high, the finger read low in triode at VIN 1.6 V, and the
-* limit there rose past 60 mA. In a short vcg stops at ground and the sense
-* drain rises to one Vsg, which still leaves the sense finger saturated.
-XMR vcg vcg drain drain sg13_hv_pmos w=1u l=0.5u
-XMC isense vcg sense sense sg13_hv_pmos w=100u l=0.5u ng=10
+* below the pass drain at 0.25 uA, and XMC, a hundred times its W/L, carries
+* the 30 to 70 uA of the sense finger at the limit at about the same density,
+* so its source lands near the output. L = 1 um keeps XMR's offset small.
+* With XMC only ten times wider the sense drain sat 0.25 V high, the finger
+* read low in triode at VIN 1.6 V, and the limit there rose past 60 mA. In a
+* short vcg stops at ground and the sense drain rises to one Vsg, which still
+* leaves the sense finger saturated.
+XMR vcg vcg drain drain sg13_hv_pmos w=2u l=1u
+XMC isense vcg sense sense sg13_hv_pmos w=200u l=1u ng=20
 
 * ESTIMATED WIRE LOADS
 Rwire_in vin source 0.5          ; source bus, half of the 2 Ohm budget

@@ -37,7 +37,7 @@ GROUPS = [
     ]),
     ("nlimit", "vss", [  # tall devices at the row's ends, within 20 um of the ring's sides (LU.b)
         ["xlim.xmx1", "xlim.xmx2", "xlim.xmlb", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
-         "xclamp.xmot"],
+         "xclamp.xmot", "xclamp.xmor"],
     ]),
     ("tail", "vss", [
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(1, 6)] + ["~xea.xmt1"],
@@ -71,8 +71,9 @@ GROUPS = [
         ["~xea.xruv1", "xclamp.xrk"] + [f"xea.xruv{k}" for k in range(1, 13)] + ["~xea.xruv1"],
     ]),
     ("plimit", "vin", [  # as nlimit, for LU.a
-        ["xlim.xmlg", "xlim.xmld", "xlim.xmlr", "xlim.xmlt", "xclamp.xmop", "xclamp.xmoq", "xclamp.xmkl",
-         "xclamp.xmkg", "xclamp.xmog"],
+        ["xlim.xmlg", "xlim.xmld", "xlim.xmlr", "xlim.xmlt", "xclamp.xmod", "xclamp.xmog"],
+        ["xclamp.xmop", "xclamp.xmoq", "xclamp.xmoe1", "xclamp.xmoe2", "xclamp.xmoc", "xclamp.xmkl",
+         "xclamp.xmkg"],
     ]),
 ]
 SIDE_GROUPS = {"divider", "plimit"}  # beside the small MIMs, not in the stack

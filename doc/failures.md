@@ -206,7 +206,12 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 ## Sense finger reading low at VIN 1.6 V
 - Symptom: at VIN 1.6 V the output kept within 2 % up to 60 mA at tt and fast_hot, though the limit held 28 and 40 mA in a short.
 - Cause: the cascode XMC was ten times wider than its bias diode XMR but carried a hundred times its current, so the sense drain sat 0.25 V above the output. With 0.42 V across the pass device the sense finger was deeper in triode and read low.
-- Fix: XMC a hundred times wider. The 2 % point is now 17.7 mA at slow_cold and 43 mA at fast_hot (schematic).
+- Fix: XMC a hundred times the W/L of XMR, so both run at about the same density at the limit.
+
+## Limit spread over mismatch
+- Symptom: over 30 mismatch samples at slow_cold the 2 % point at VIN 1.6 V ran from 13.9 to 20.1 mA (sigma 1.64 mA), and 6 samples missed 15 mA.
+- Cause: the sense mirror, the threshold's PMOS mirror and the cascode's bias diode were all 1 to 2 um² devices at L = 0.5 to 1 um.
+- Fix: those mirrors at L = 2 and 4 um, the 22:1 sense mirror as 22 fingers of its output device, and XMR at L = 1 um. Sigma fell to 0.97 mA, the worst sample reads 16.7 mA, and the two ends of the window now track better: 19.0 mA at slow_cold and 39.7 mA in the short at fast_hot (schematic), 37 to 42 mA over 30 samples there.
 
 ## Input current when a short first lands
 - Symptom: for about 0.1 µs after the 1 Ω short closes, the input current peaks at 62 to 116 mA before the limit holds 20 to 43 mA.
