@@ -32,7 +32,7 @@ XMOC vss ppark ovn vin sg13_hv_pmos w=4u l=1u
 * line and load steps) leave kick near ground.
 XCK vout kick cap_cmim w=26u l=26u                  ; 1 pF
 XRK kick vss vss rhigh w=0.5u l=100u                ; 0.27 MOhm
-XMK kp kick vss vss sg13_hv_nmos w=2u l=0.6u
+XMK kp kick vss vss sg13_hv_nmos w=4u l=0.6u
 XMKL kp vss vin vin sg13_hv_pmos w=0.5u l=4u
-XMKG gate kp vin vin sg13_hv_pmos w=4u l=0.5u
+XMKG gate kp vin vin sg13_hv_pmos w=8u l=0.5u
 .ends rolvo_clamp

@@ -36,7 +36,7 @@ GROUPS = [
          "xea.xmfl", "xea.xmfn", "xea.xmsb", "xea.xmsin", "xea.xmsr", "xea.xmsl", "xea.xmpsr", "xea.xmpdn"],
     ]),
     ("nlimit", "vss", [  # tall devices at the row's ends, within 20 um of the ring's sides (LU.b)
-        ["xlim.xmx1", "xlim.xmx2", "xlim.xmlb", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
+        ["xlim.xmx1", "xlim.xmx2", "xlim.xmlb", "xlim.xmnd", "xlim.xmng", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
          "xclamp.xmot", "xclamp.xmor"],
     ]),
     ("tail", "vss", [
@@ -71,7 +71,7 @@ GROUPS = [
         ["~xea.xruv1", "xclamp.xrk"] + [f"xea.xruv{k}" for k in range(1, 13)] + ["~xea.xruv1"],
     ]),
     ("plimit", "vin", [  # as nlimit, for LU.a
-        ["xlim.xmlg", "xlim.xmld", "xlim.xmlr", "xlim.xmlt", "xclamp.xmod", "xclamp.xmog"],
+        ["xlim.xmlg", "xlim.xmld", "xlim.xmpa", "xlim.xmpb", "xclamp.xmod", "xclamp.xmog"],
         ["xclamp.xmop", "xclamp.xmoq", "xclamp.xmoe1", "xclamp.xmoe2", "xclamp.xmoc", "xclamp.xmkl",
          "xclamp.xmkg"],
     ]),
