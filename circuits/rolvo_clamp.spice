@@ -7,12 +7,12 @@
 * a comparator: a comparator driving the gate to VIN chattered with the pass
 * device at 10 mA. 1.5 uA of tail gives it about 1 mS of gain up to 75 uA.
 XMOT ovtail nbias vss vss sg13_hv_nmos w=30u l=4u   ; 3/4 unit, 1.5 uA
-XMOA ovn fb ovtail vss sg13_hv_nmos w=2u l=1u
+XMOA ovn fb ovtail vss sg13_hv_nmos w=3u l=1u
 XMOB ovd vref ovtail vss sg13_hv_nmos w=4u l=1u
 XMOP ovd ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOQ ovn ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOD ovn ovn vin vin sg13_hv_pmos w=0.5u l=2u
-XMOG gate ovn vin vin sg13_hv_pmos w=25u l=1u
+XMOG gate ovn vin vin sg13_hv_pmos w=15u l=1u
 
 * In regulation the mirror's surplus would pull ovn up to VIN, and the next
 * trip would wait while the pair's microamps swing it back by a threshold.
