@@ -31,7 +31,8 @@ XMOC vss ppark ovn vin sg13_hv_pmos w=4u l=1u
 * of Ck against Rk, and XMKG pulls the gate up. Slower rises (start-up,
 * line and load steps) leave kick near ground.
 XCK vout kick cap_cmim w=26u l=26u                  ; 1 pF
-XRK kick vss vss rhigh w=0.5u l=100u                ; 0.27 MOhm
+XRK1 kick krk vss rhigh w=0.5u l=100u              ; 0.27 MOhm a unit
+XRK2 krk vss vss rhigh w=0.5u l=100u
 XMK kp kick vss vss sg13_hv_nmos w=4u l=0.6u
 XMKL kp vss vin vin sg13_hv_pmos w=0.5u l=4u
 XMKG gate kp vin vin sg13_hv_pmos w=8u l=0.5u

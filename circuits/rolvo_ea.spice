@@ -84,7 +84,7 @@ XMUC clamp_n uvlo vss vss sg13_hv_nmos w=2u l=0.6u  ; clamps at once, ahead of r
 
 * Ripple and glitches shorter than a few us do not reach the re-arm: uvlo
 * swings on 0.1 to 0.6 uA, so 1 pF on it takes 2 to 8 us.
-XCUV uvlo vss cap_cmim w=26u l=26u          ; 1 pF
+XCUV uvlo vss cap_cmim w=10u l=10u          ; 0.15 pF
 
 * GATE CLAMP
 * Holds the pass gate at VIN until release; 10 um overpowers the 20 uA tail
