@@ -7,26 +7,41 @@ The loop has two stages. An NMOS-input error amplifier with a PMOS mirror load d
 The amplifier also keeps the gate where the pass device needs it when the input moves:
 
 - A clamp holds the gate at VIN from power-up until a delay after the bias starts.
-- An under-voltage comparator re-arms the clamp whenever VIN falls below VREF/0.75 (1.33 V), so a brown-out ends like a start-up.
+- An under-voltage comparator re-arms the clamp whenever VIN falls below about 1.1 V, where the amplifier loses its headroom, so a deep brown-out ends like a start-up. It clears again above about 1.25 V (a hysteresis of 0.15 V or more), and a 0.15 pF filter keeps glitches of a few microseconds from it. A dip that stays above the re-arm is ridden through in dropout.
 - On a fast input rise a pull-up, and on a fast fall a pull-down, each fed by a MIM from VIN, move the gate with the input.
 
+Two more blocks protect the output:
+
+- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: about 21 mA in a 1 Ω short at slow_cold and 39 mA at fast_hot, and the output keeps within 2 % up to 20 mA at slow_cold from a 1.6 V input.
+- An output clamp (`rolvo_clamp`). An over-voltage booster on fb mirrors the pair's current above a small offset (about 1 % of the output) onto the gate, which bounds the return from dropout and from fast input edges without a comparator's chatter. A release kick, a 1 pF MIM from the output onto an NMOS held to ground through 0.54 MΩ, pulls the gate up when the output climbs by more than about half a volt within a few hundred nanoseconds, as it does when a limited short clears. In regulation both carry leakage only, and neither sits in the loop.
+
 ```
- VIN ──┬──────────────┬───────────────────────┬──────────────┐
-       │              │                       │              │
-  ┌────┴────┐  nbias ┌┴───────────────┐  gate ┌┴─────────┐    │
-  │  bias   ├───────►│ error amp      ├───┬──►│ pass     │    │
-  │ β-mult. │  VREF─►│ NMOS pair,     │   │   │ PMOS 6 mm│    │
-  │ + start │    fb─►│ PMOS mirror,   │   │   └────┬─────┘    │
-  └─────────┘        │ clamp + re-arm,│   │        ├── VOUT ──┼──► 200 pF, 0.2-10 mA
-                     │ line-step pull-│   │  ┌─────┴──────┐   │
-                     │ up, pull-down  │   └─►│ Cc ── Rz   │   │   RZ2:0, RREP
-                     └────────────────┘      └────────────┘   │
-                 fb ┌─────────────────────────────────────┐   │
-                ◄───┤ divider: VOUT, trim segments, 15.2k,├───┘   VT3:0
+ VIN ──┬──────────────┬───────────────────────┬──────────────────┐
+       │              │                       │                  │
+  ┌────┴────┐  nbias ┌┴───────────────┐  gate ┌┴─────────────┐    │
+  │  bias   ├───────►│ error amp      ├───┬──►│ pass PMOS    │    │
+  │ β-mult. │  VREF─►│ NMOS pair,     │   │   │ 6 mm, sense  │    │
+  │ + start │    fb─►│ PMOS mirror,   │   │   │ finger 1/600 │    │
+  └────┬────┘        │ clamp + re-arm,│   │   └──┬───────┬───┘    │
+       │             │ line-step pull-│   │ isense│       ├── VOUT ┼──► 200 pF, 0.2-10 mA
+       │             │ up, pull-down  │   │  ┌───┴────┐  │        │
+       │             └────────────────┘   ├──┤ limit  │  │        │
+       ├─────────────────────────────────►│  └────────┘  │        │
+       │                                  │  ┌────────┐  │        │
+       └─────────────────────────────────►├──┤ clamp: ├◄─┤ fb     │
+                                          │  │ booster│  │        │
+                                          │  │ + kick │  │        │
+                                          │  └────────┘  │        │
+                                          │  ┌────────┐  │        │
+                                          └─►│ Cc ─ Rz├──┤        │   RZ2:0, RREP
+                                             └────────┘  │        │
+                 fb ┌─────────────────────────────────────┐        │
+                ◄───┤ divider: VOUT, trim segments, 15.2k,├────────┘   VT3:0
                     │ fb, 100k to VSS (rhigh)             │
                     └─────────────────────────────────────┘
-  rolvo_core = bias + error amplifier + comp, drawn (layout/rolvo_core.py);
-  pass and divider stay schematic
+  rolvo_core = bias + error amplifier + comp + limit + clamp, drawn
+  (layout/rolvo_core.py); pass stage (with its sense finger) and divider
+  stay schematic
 ```
 
 ## Results
