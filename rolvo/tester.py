@@ -142,23 +142,28 @@ def search_vt(measure: Callable[[int], float], target: float = TARGET) -> Trim:
 
 # THE INSTRUMENT
 # Each measurement is one ngspice run of the trim deck through the sign-off
-# header and netlist. The die is powered up by a transient at each
-# temperature, and every later run at that temperature starts its operating
-# point from those node voltages, because the bias has a zero-current state
-# and the clamp a latch. Node voltages from another temperature do not serve:
-# at -40 C from 27 C the operating point falls back to a transient one.
+# header and netlist. The die is powered up once, by a transient at 27 C, and
+# every later run starts its operating point from node voltages of the
+# regulating state, because the bias has a zero-current state and the clamp a
+# latch. Node voltages from another temperature do not serve: at -40 C from
+# 27 C the operating point falls back to a transient one. The other check
+# temperatures are therefore reached by a DC sweep of temperature from the
+# trimmed die at 27 C, which follows the regulating state, and that sweep's
+# last point gives their node voltages.
 
+# At 27 C the slowest dies release the clamp about 60 us into the power-up and
+# settle within 0.1 mV 10 us later.
 SETTLE = """.control
-tran 100n 200u 0 500n
+tran 100n 120u 0 500n
 wrnodev settled.ic
 let last = v(vout)[length(v(vout)) - 1]
 echo vout = $&last
 .endc
 """
-# Some mismatched dies stop a power-up at -40 C with "timestep too small"
-# near the clamp's release when steps may reach 500 ns. Such a power-up is
-# run again with steps of at most 100 ns, as the other benches take them.
-SETTLE_FINE = SETTLE.replace("tran 100n 200u 0 500n", "tran 50n 200u 0 100n")
+# Some mismatched dies stopped a power-up at -40 C with "timestep too small"
+# near the clamp's release when steps could reach 500 ns. A power-up that stops
+# so is run again with steps of at most 100 ns, as the other benches take them.
+SETTLE_FINE = SETTLE.replace("tran 100n 120u 0 500n", "tran 50n 120u 0 100n")
 TIMESTEP = "Timestep too small"
 MEASURE = """.control
 op
@@ -173,10 +178,16 @@ set wr_vecnames
 dc Vin 1.8 1.6 -0.02
 let vout = v(vout)
 wrdata {name}_down.dat vout
-dc Vin 1.8 3.3 0.02
+dc Vin 1.8 3.3 0.1
 let vout = v(vout)
 wrdata {name}_up.dat vout
 .endc
+"""
+# Steps of 5 C left the regulating state of a fast_hot die between -30 and
+# -35 C, where steps of 1 C held it.
+TEMP_STEP = 1.0  # C
+TEMPERATURE_SWEEP = """dc temp {start:g} {stop:g} {step:g}
+wrnodev {ic}
 """
 REPLICA = """.control
 op
@@ -263,19 +274,19 @@ class Die:
         sane(values["vout"], f"at VT {vt}")
         return values
 
-    def sweep(self, vt: int, rz: int, temp: float) -> dict[float, float]:
+    def sweep(self, vt: int, rz: int, temp: float, then: str = "") -> dict[float, float]:
         """VOUT at the checked supplies, from one DC sweep of VIN at one temperature.
 
-        The die is powered up at that temperature and 1.8 V first, unless it
-        already was, and both sweeps start from 1.8 V, where its node voltages
-        were taken. An operating point from them at another supply falls back
-        to a transient one.
+        Both sweeps start from 1.8 V, where the node voltages were taken. An
+        operating point from them at another supply falls back to a transient
+        one. The control lines in then run after the sweeps.
         """
         if temp not in self.nodesets:
-            self.power_up(vt, rz, temp, TRIM_VIN)
+            raise TesterError(f"no node voltages of the regulating die at {temp:g} C")
         name = f"check_{temp:g}"
         params = {"vt": str(vt), "rz": str(rz), "vin": str(TRIM_VIN), "iload": TRIM_LOAD}
-        self.run(name, SWEEP.replace("{name}", name), temp, params)
+        control = SWEEP.replace("{name}", name).replace(".endc", then + ".endc")
+        self.run(name, control, temp, params)
         vin, vout = [], []
         for part in ("down", "up"):
             try:
@@ -286,6 +297,45 @@ class Die:
             vin += list(supplies)
             vout += list(outputs)
         return supply_points(vin, vout, f"{temp:g} C")
+
+    def check(self, vt: int, rz: int) -> dict[float, dict[float, float]]:
+        """VOUT at every checked temperature and supply with the trimmed codes.
+
+        The run at 27 C also sweeps the temperature to each other check
+        temperature, whose runs start from the node voltages so reached. If
+        that run needed stepping, it is run again without the temperature
+        sweeps and the die is powered up at each other temperature instead.
+        """
+        if TRIM_TEMP not in self.nodesets:
+            self.power_up(vt, rz, TRIM_TEMP, TRIM_VIN)
+        others = [temp for temp in CHECK_TEMPS if temp != TRIM_TEMP]
+        files = {temp: self.folder / f"reached_{temp:g}.ic" for temp in others}
+        for ic in files.values():
+            ic.unlink(missing_ok=True)
+        sweeps = "".join(temperature_sweep(temp, files[temp].name) for temp in others)
+        try:
+            found = {TRIM_TEMP: self.sweep(vt, rz, TRIM_TEMP, sweeps)}
+            reached = True
+        except acbench.BenchError as error:
+            print(f"trim: {error}, so the die is powered up at each temperature", file=sys.stderr)
+            found = {TRIM_TEMP: self.sweep(vt, rz, TRIM_TEMP)}
+            reached = False
+
+        for temp in others:
+            if not reached:
+                self.power_up(vt, rz, temp, TRIM_VIN)
+            elif files[temp].exists():
+                self.nodesets[temp] = "\n" + acbench.nodesets(files[temp].read_text())
+            else:
+                raise TesterError(f"the temperature sweep to {temp:g} C wrote no node voltages")
+            found[temp] = self.sweep(vt, rz, temp)
+        return found
+
+
+def temperature_sweep(temp: float, ic: str) -> str:
+    """Control lines that sweep the temperature from 27 C to temp and write the last point's node voltages."""
+    step = TEMP_STEP if temp > TRIM_TEMP else -TEMP_STEP
+    return TEMPERATURE_SWEEP.format(start=TRIM_TEMP, stop=temp, step=step, ic=ic)
 
 
 def supply_points(vin: list[float], vout: list[float], where: str) -> dict[float, float]:
@@ -337,7 +387,7 @@ def trim_die(die: Die) -> dict[str, float]:
         return die.measure(code, rz)["vout"]
 
     trim = search_vt(measure)
-    outputs = [vout for temp in CHECK_TEMPS for vout in die.sweep(trim.code, rz, temp).values()]
+    outputs = [vout for points in die.check(trim.code, rz).values() for vout in points.values()]
     lowest, highest = span(outputs)
     return {
         "vout_min": lowest,

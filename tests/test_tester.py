@@ -203,7 +203,7 @@ def test_power_up_runs_a_stopped_transient_again_with_finer_steps(tmp_path):
     die, calls = fake_die(tmp_path, ["ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 5.1e-05"])
     die.power_up(8, 3, -40.0, 1.8)
     assert calls == [tester.SETTLE, tester.SETTLE_FINE]
-    assert "tran 50n 200u 0 100n" in tester.SETTLE_FINE
+    assert "tran 50n 120u 0 100n" in tester.SETTLE_FINE
     assert ".nodeset v(vout)=1.2011" in die.nodesets[-40.0]
 
 
@@ -218,3 +218,95 @@ def test_power_up_fails_on_any_other_error_or_a_second_stop(tmp_path):
     with pytest.raises(RuntimeError, match="Timestep too small"):
         die.power_up(8, 3, -40.0, 1.8)
     assert len(calls) == 2
+
+
+# CHECK OVER TEMPERATURE AND SUPPLY
+
+
+@pytest.mark.parametrize("temp", [-40.0, 105.0])
+def test_temperature_sweep_ends_on_the_check_temperature(temp):
+    words = tester.temperature_sweep(temp, "reached.ic").split()
+    assert words[:2] == ["dc", "temp"]
+    start, stop, step = (float(word) for word in words[2:5])
+    assert (start, stop) == (tester.TRIM_TEMP, temp)
+    assert abs(step) == tester.TEMP_STEP
+    steps = (stop - start) / step
+    assert steps == round(steps) > 0
+    assert words[5:] == ["wrnodev", "reached.ic"]
+
+
+def checking_die(tmp_path, write_reached=True, refuse=()):
+    die, _ = fake_die(tmp_path, [])
+    die.nodesets[tester.TRIM_TEMP] = "\n.nodeset v(vout)=1.2\n"
+    calls = []
+
+    def run(name, control, temp, params):
+        calls.append((name, control, temp))
+        if control == tester.SETTLE:
+            (die.folder / "settled.ic").write_text(".ic v(vout) = 1.2011\n")
+            return "vout = 1.2011\n"
+        for part, supplies in (("down", [1.8 - 0.02 * step for step in range(11)]),
+                               ("up", [1.8 + 0.1 * step for step in range(16)])):
+            lines = ["v-sweep vout"] + [f"{supply:.10e} {1.2 + 0.001 * (temp / 100):.10e}" for supply in supplies]
+            (die.folder / f"{name}_{part}.dat").write_text("\n".join(lines) + "\n")
+        if write_reached:
+            for other in (-40, 105):
+                if f"wrnodev reached_{other}.ic" in control:
+                    (die.folder / f"reached_{other}.ic").write_text(f".ic v(vout) = {1.2 + other * 1e-5:g}\n")
+        if any(word in control for word in refuse):
+            raise tester.acbench.BenchError(f"{name}: the operating point did not converge from the settled nodesets")
+        return ""
+
+    die.run = run
+    return die, calls
+
+
+def test_check_reaches_the_other_temperatures_from_the_run_at_27c(tmp_path):
+    die, calls = checking_die(tmp_path)
+    found = die.check(7, 3)
+    assert [(name, temp) for name, _, temp in calls] == [("check_27", 27.0), ("check_-40", -40.0), ("check_105", 105.0)]
+    first = calls[0][1]
+    assert tester.temperature_sweep(-40.0, "reached_-40.ic") in first
+    assert tester.temperature_sweep(105.0, "reached_105.ic") in first
+    assert first.index("dc Vin") < first.index("dc temp") < first.index(".endc")
+    assert "dc temp" not in calls[1][1] + calls[2][1]
+    assert ".nodeset v(vout)=1.1996" in die.nodesets[-40.0]
+    assert ".nodeset v(vout)=1.20105" in die.nodesets[105.0]
+    assert sorted(found) == [-40.0, 27.0, 105.0]
+    assert all(sorted(points) == list(tester.CHECK_VINS) for points in found.values())
+
+
+def test_check_fails_when_a_temperature_sweep_wrote_nothing(tmp_path):
+    die, calls = checking_die(tmp_path, write_reached=False)
+    (die.folder / "reached_-40.ic").write_text(".ic v(vout) = 1.2\n")  # stale, from an earlier run
+    with pytest.raises(Refused, match="-40 C wrote no node voltages"):
+        die.check(7, 3)
+    assert len(calls) == 1
+
+
+def test_sweep_needs_node_voltages_at_its_temperature(tmp_path):
+    die, calls = checking_die(tmp_path)
+    with pytest.raises(Refused, match="no node voltages"):
+        die.sweep(7, 3, -40.0)
+    assert calls == []
+
+
+def test_check_powers_up_at_each_temperature_when_a_temperature_sweep_needed_stepping(tmp_path, capsys):
+    die, calls = checking_die(tmp_path, refuse=("dc temp",))
+    found = die.check(7, 3)
+    assert [(name, temp) for name, _, temp in calls] == [
+        ("check_27", 27.0), ("check_27", 27.0),
+        ("settle_-40", -40.0), ("check_-40", -40.0),
+        ("settle_105", 105.0), ("check_105", 105.0),
+    ]
+    assert "dc temp" in calls[0][1] and "dc temp" not in calls[1][1]
+    assert ".nodeset v(vout)=1.2011" in die.nodesets[-40.0]
+    assert sorted(found) == [-40.0, 27.0, 105.0]
+    assert "powered up at each temperature" in capsys.readouterr().err
+
+
+def test_check_fails_when_a_reached_state_is_refused(tmp_path):
+    die, calls = checking_die(tmp_path, refuse=("check_-40_down",))
+    with pytest.raises(tester.acbench.BenchError, match="check_-40"):
+        die.check(7, 3)
+    assert [name for name, _, _ in calls] == ["check_27", "check_-40"]

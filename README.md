@@ -113,7 +113,7 @@ Rz is (13 + code) dR and the replica 16 dR of the same rppd, so a replica read a
 
 Code 7 holds Rz for rppd 20 % low and code 0 for 23 % high. The trim holds Rz, not Rz·Cc, since the MIM spread of Cc is not measured.
 
-The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of a power-up transient at the same temperature, because the bias has a zero-current state and the clamp a latch. One die takes 11 or 12 simulations (the replica, a power-up at each temperature, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 30 s of CPU on the extracted core. A power-up that stops with "timestep too small" is run once more with finer steps. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
+The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of the regulating die, because the bias has a zero-current state and the clamp a latch. The die is powered up once, by a 120 µs transient at 27 °C. The run that sweeps VIN at 27 °C then sweeps the temperature in 1 °C steps to −40 and to 105 °C, and the last point of each temperature sweep gives the node voltages for the sweep of VIN at that temperature. If that run needs gmin or source stepping, it is repeated without the temperature sweeps, and the die is powered up at −40 and 105 °C instead. One die takes 9 or 10 simulations (the replica, the power-up, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 17 s of CPU on the extracted core. With a power-up at each temperature it took 11 or 12 simulations and about 30 s. Both ways gave the 90 trimmed dies the same codes and figures, and their readings at the check points agreed within 0.1 µV. A power-up that stops with "timestep too small" is run once more with finer steps. All four supplies are read, because the output is not monotonic in VIN: in the run before that change, 210 of the 270 curves (90 dies at three temperatures) had a point between the ends, up to 15 µV, outside the span of the two ends. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
 
 ## Loop model
 

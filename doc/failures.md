@@ -172,3 +172,13 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: in a schematic run of the trim bench, 8 of 90 dies failed. Their power-up transient at −40 °C stopped with "timestep too small" near the clamp's release.
 - Cause: the tester's power-up lets ngspice take steps of up to 500 ns, to keep a die within about 30 s. The other benches take at most 100 ns.
 - Fix: a power-up that stops so is run again with steps of at most 100 ns. The failing die of tt, sample 20, then trims to VT 8 in 12 simulations.
+
+## Tester: coarse sweep below 1.8 V
+- Symptom: with the sweeps of VIN in 0.1 V steps, the trim bench stopped on "3 rows, at least 10 needed".
+- Cause: the reader refuses a record of fewer than 10 rows, to catch a truncated file, and 1.8 to 1.6 V in 0.1 V steps gives 3.
+- Fix: the sweep down to 1.6 V keeps its 0.02 V steps (11 rows). The sweep up to 3.3 V takes 0.1 V steps (16 rows), which still land on 2.5 and 3.3 V.
+
+## Tester: temperature sweep in 5 °C steps
+- Symptom: with the check temperatures reached by a DC sweep of temperature from 27 °C in 5 °C steps, the sweep of fast_hot, sample 17 fell back to gmin stepping, source stepping and a transient operating point between −30 and −35 °C, and ended with the bias off and VOUT near 0 V. The tester refused the run.
+- Cause: on that die the detector of the hold-node restore switches at DC between −28 and −34 °C (pgo rises from 0.02 to 0.40 V), and a 5 °C step left Newton's first guess too far from the new point.
+- Fix: steps of 1 °C, which kept all 90 dies in the regulating state. A run whose temperature sweep still needs stepping is repeated without it, and the die is then powered up at each temperature as before.
