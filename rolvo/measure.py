@@ -19,7 +19,7 @@ STEP_LEAD = 1 * US
 LOOP_PHASE_LIMIT = 30.0  # deg at the lowest frequency
 PSRR_DC_MAX_HZ = 10.0
 PSRR_SPOT_HZ = 1e5
-DROPOUT_TOP_MIN = 3.2  # V
+DROPOUT_TOP_MIN = 1.6  # V, the lowest input, where the die still regulates
 DROPOUT_FALL = 0.98
 TOP_TOLERANCE = 1e-3  # V
 SETTLE_WINDOW = 10 * US
@@ -231,9 +231,10 @@ def psrr(frequency: np.ndarray, a_re: np.ndarray, a_im: np.ndarray) -> dict[str,
 
 def dropout(supply: np.ndarray, vout: np.ndarray) -> dict[str, float]:
     """Samples come in the order the supply falls, from the last one within 1 mV of the top."""
-    top = int(np.flatnonzero(supply >= supply.max() - TOP_TOLERANCE)[-1])
-    if supply[top] < DROPOUT_TOP_MIN:
-        raise MeasureError(f"highest supply {supply[top]:.3f} V, {DROPOUT_TOP_MIN} V needed")
+    highest = float(supply.max())
+    if highest < DROPOUT_TOP_MIN - TOP_TOLERANCE:
+        raise MeasureError(f"highest supply {highest:.3f} V, {DROPOUT_TOP_MIN} V needed")
+    top = int(np.flatnonzero(supply >= highest - TOP_TOLERANCE)[-1])
 
     if vout[top] <= 0:
         raise MeasureError(f"vout {vout[top]:.4f} V at the highest supply")

@@ -213,6 +213,13 @@ def test_dropout_sweep_down():
     assert values["dropout_mv"] == pytest.approx(expected_dropout_mv(), abs=0.01)
 
 
+def test_dropout_from_the_lowest_input():
+    supply = np.linspace(1.6, 1.0, 601)
+    level = 0.98 * float(falling_output(np.array([1.6]))[0])
+    values = measure.dropout(supply, falling_output(supply))
+    assert values["dropout_mv"] == pytest.approx(1e3 * (1.5 - (1.2 - level) / 0.5 - level), abs=0.01)
+
+
 def test_dropout_time_form(tmp_path):
     time = np.linspace(0, 200 * US, 4001)
     vin = np.interp(time, [0, 20 * US, 60 * US, 200 * US], [0, 3.3, 3.3, 1.0])
@@ -232,7 +239,7 @@ def test_dropout_rising_sweep(tmp_path):
 
 
 def test_dropout_needs_high_supply():
-    supply = np.linspace(3.0, 1.0, 201)
+    supply = np.linspace(1.55, 1.0, 56)
     with pytest.raises(MeasureError, match="highest"):
         measure.dropout(supply, falling_output(supply))
 

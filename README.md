@@ -42,8 +42,8 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1949 V | 1.1955 V | tt, sample 6 |
 | Highest output after trim, the same | ≤ 1.212 V | 1.2049 V | 1.2042 V | fast_hot, sample 28 |
 | Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) | | 1.1923 to 1.2103 V | 1.1901 to 1.2123 V | tt |
-| Dropout at 10 mA (set by the 1.33 V re-arm, read on a 7 mV/µs ramp) | ≤ 300 mV | 153.5 mV | 129.2 mV | slow_cold, 105 °C |
-| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 152.8 mV | slow_cold, 105 °C |
+| Dropout at 10 mA (set by the 1.33 V re-arm, read on a 7 mV/µs ramp) | ≤ 300 mV | 153.5 mV | 129.3 mV | slow_cold, 105 °C |
+| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 153.1 mV | slow_cold, 105 °C |
 | Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 71.7° | 71.1° | fast_hot, 0.2 mA |
 | PSRR at DC, 1 mA | ≥ 45 dB | 65.9 dB | 65.9 dB | slow_cold |
 | PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.1 dB | 23.0 dB | slow_cold |
@@ -71,9 +71,9 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.206 V | 1.208 V | slow_cold |
 | Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 17.0 µA | 16.9 µA | slow_cold |
 
-The schematic figures of the dropout rows come from `signoff sim signoff/rolvo.toml dropout --schematic` on an earlier commit with the same circuits and deck. The model rows compare the model with the same run's transistors, and the yield comes from the model alone. The trimmed rows' worst dies sit at least 7.5 mV inside the ±1 % band; their residual at 27 °C reaches 4.2 mV where neighbouring VT codes lie 8.4 mV apart.
+The schematic figures of the dropout rows come from `signoff sim signoff/rolvo.toml dropout --schematic` with the same circuits and the earlier deck, which ramped VIN from 3.3 V. With the present deck the schematic gives figures within 0.4 mV of those, but its nominal die at −40 °C stops with "timestep too small" at the re-arm (design failures). The model rows compare the model with the same run's transistors, and the yield comes from the model alone. The trimmed rows' worst dies sit at least 7.5 mV inside the ±1 % band; their residual at 27 °C reaches 4.2 mV where neighbouring VT codes lie 8.4 mV apart.
 
-The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. The comparator lags the bench's 7 mV/µs ramp by about 4 µs, so these figures read about 28 mV below DC. On a ramp of 1 mV/µs (`signoff sim`, outside CI) the nominal die read 144.7 mV at −40 °C and 150.7 mV at 105 °C, extracted. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. The comparator lags the bench's 7 mV/µs ramp by about 4 µs, so these figures read about 28 mV below DC. The bench powers the die up at 1.8 V and starts the ramp there, 0.45 V above the dropout point, and the 2 % fall is counted from the output at 1.8 V. Ramped from 3.3 V as before, the 62 figures read from 0.5 mV lower to 0.004 mV higher. On a ramp of 1 mV/µs (`signoff sim`, outside CI) the nominal die read 144.7 mV at −40 °C and 150.7 mV at 105 °C, extracted. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
 
 What is not met stands in `signoff/pending`, which CI prints. It holds one row, the highest output on the rise that comes 1 µs after a 1 µs input fall: 1.343 V on the drawn core (1.301 V on the schematic). It has three recorded attempts in `doc/attempts/`. Every row, cell and fault of the specification is built.
 

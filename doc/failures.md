@@ -182,3 +182,8 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: with the check temperatures reached by a DC sweep of temperature from 27 °C in 5 °C steps, the sweep of fast_hot, sample 17 fell back to gmin stepping, source stepping and a transient operating point between −30 and −35 °C, and ended with the bias off and VOUT near 0 V. The tester refused the run.
 - Cause: on that die the detector of the hold-node restore switches at DC between −28 and −34 °C (pgo rises from 0.02 to 0.40 V), and a 5 °C step left Newton's first guess too far from the new point.
 - Fix: steps of 1 °C, which kept all 90 dies in the regulating state. A run whose temperature sweep still needs stepping is repeated without it, and the die is then powered up at each temperature as before.
+
+## Dropout ramp started at 1.6 V
+- Symptom: with the die powered up at 1.6 V and the 7 mV/µs ramp started there, 6 of 30 schematic samples at slow_cold, −40 °C stopped with "timestep too small" near VIN = 1.39 V. The extracted core passed all 62 runs, within 0.55 mV of the ramp from 3.3 V.
+- Cause: when a slow fall starts, the hold-node restore switches on and off for about 15 µs before it settles to a steady share of the fall (pgo near 0.6 V). From 3.3 V that happens far above the dropout point. From 1.6 V it was still switching there, and on the schematic the switching stopped the step control.
+- Fix: the ramp starts at 1.8 V. The restore has settled by 1.7 V, 50 µs before the dropout point, and all 62 extracted runs pass within 0.5 mV of the ramp from 3.3 V. On the schematic one run in 62 still stops at the re-arm itself, the nominal die at −40 °C (from 2.2 V it was the nominal die at 105 °C), so which schematic run stops there follows small changes of the trajectory.
