@@ -15,15 +15,17 @@ XDUT vin 0 vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep rolvo
 Xcl vout 0 load_200p
 Rload vout 0 {1.2/iload}
 
-* The record starts at 90 us and runs 150 us past the return, longer than the
-* start-up row allows.
-.csparam tstop={102u + hold + 150u}
+* The record starts at 90 us and runs 110 us past the return, longer than the
+* start-up row allows. Steps reach 100 ns, as in the dropout and start-up
+* decks. With 50 ns steps and 150 us after the return, no figure moved by more
+* than 0.4 mV or 0.03 us.
+.csparam tstop={102u + hold + 110u}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
-tran 10n $&tstop 90u 50n
+tran 10n $&tstop 90u 100n
 let vin = v(vin)
 let vout = v(vout)
 wrdata brownout.dat vin vout

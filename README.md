@@ -57,7 +57,7 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row, pending) | ≤ 1.32 V | 1.301 V | **1.343 V** | tt, 0.2 mA, rise 1 µs after a fall |
 | Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.141 V | 1.108 V | slow_cold, 10 mA |
 | Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.097 V | 1.108 V | slow_cold, 0.2 mA |
-| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.257 V | 1.213 V | slow_cold, 0.4 V, 10 µs, 1 mA |
+| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.256 V | 1.213 V | slow_cold, 0.4 V, 10 µs, 1 mA |
 | Back in regulation after a brown-out (own row) | ≤ 100 µs | 52.8 µs | 49.6 µs | slow_cold, 1.0 V, 100 µs, 10 mA |
 | Output ripple, no load (own row) | ≤ 1 mV | < 1 µV | < 1 µV | every corner |
 | Ground current, no load, every corner (stretch) | ≤ 60 µA | 52.8 µA | 52.8 µA | fast_hot |
