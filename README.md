@@ -57,8 +57,8 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1949 V | 1.1955 V | tt, sample 6 |
 | Highest output after trim, the same | ≤ 1.212 V | 1.2049 V | 1.2042 V | fast_hot, sample 28 |
 | Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) | | 1.1923 to 1.2103 V | 1.1901 to 1.2123 V | tt |
-| Dropout at 10 mA (set by the 1.33 V re-arm, read on a 7 mV/µs ramp) | ≤ 300 mV | 153.5 mV | 129.2 mV | slow_cold, 105 °C |
-| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 152.8 mV | slow_cold, 105 °C |
+| Dropout at 10 mA (set by the 1.33 V re-arm, read on a 7 mV/µs ramp) | ≤ 300 mV | 153.5 mV | 129.3 mV | slow_cold, 105 °C |
+| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 153.1 mV | slow_cold, 105 °C |
 | Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 71.7° | 71.1° | fast_hot, 0.2 mA |
 | PSRR at DC, 1 mA | ≥ 45 dB | 65.9 dB | 65.9 dB | slow_cold |
 | PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.1 dB | 23.0 dB | slow_cold |
@@ -72,7 +72,7 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row, pending) | ≤ 1.32 V | 1.301 V | **1.343 V** | tt, 0.2 mA, rise 1 µs after a fall |
 | Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.141 V | 1.108 V | slow_cold, 10 mA |
 | Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.097 V | 1.108 V | slow_cold, 0.2 mA |
-| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.257 V | 1.213 V | slow_cold, 0.4 V, 10 µs, 1 mA |
+| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.256 V | 1.213 V | slow_cold, 0.4 V, 10 µs, 1 mA |
 | Back in regulation after a brown-out (own row) | ≤ 100 µs | 52.8 µs | 49.6 µs | slow_cold, 1.0 V, 100 µs, 10 mA |
 | Output ripple, no load (own row) | ≤ 1 mV | < 1 µV | < 1 µV | every corner |
 | Ground current, no load, every corner (stretch) | ≤ 60 µA | 52.8 µA | 52.8 µA | fast_hot |
@@ -86,9 +86,9 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.206 V | 1.208 V | slow_cold |
 | Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 17.0 µA | 16.9 µA | slow_cold |
 
-The schematic figures of the dropout rows come from `signoff sim signoff/rolvo.toml dropout --schematic` on an earlier commit with the same circuits and deck. The model rows compare the model with the same run's transistors, and the yield comes from the model alone. The trimmed rows' worst dies sit at least 7.5 mV inside the ±1 % band; their residual at 27 °C reaches 4.2 mV where neighbouring VT codes lie 8.4 mV apart.
+The schematic figures of the dropout rows come from `signoff sim signoff/rolvo.toml dropout --schematic` with the same circuits and the earlier deck, which ramped VIN from 3.3 V. With the present deck the schematic gives figures within 0.4 mV of those, but its nominal die at −40 °C stops with "timestep too small" at the re-arm (design failures). The model rows compare the model with the same run's transistors, and the yield comes from the model alone. The trimmed rows' worst dies sit at least 7.5 mV inside the ±1 % band; their residual at 27 °C reaches 4.2 mV where neighbouring VT codes lie 8.4 mV apart.
 
-The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. The comparator lags the bench's 7 mV/µs ramp by about 4 µs, so these figures read about 28 mV below DC. On a ramp of 1 mV/µs (`signoff sim`, outside CI) the nominal die read 144.7 mV at −40 °C and 150.7 mV at 105 °C, extracted. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. The comparator lags the bench's 7 mV/µs ramp by about 4 µs, so these figures read about 28 mV below DC. The bench powers the die up at 1.8 V and starts the ramp there, 0.45 V above the dropout point, and the 2 % fall is counted from the output at 1.8 V. Ramped from 3.3 V as before, the 62 figures read from 0.5 mV lower to 0.004 mV higher. On a ramp of 1 mV/µs (`signoff sim`, outside CI) the nominal die read 144.7 mV at −40 °C and 150.7 mV at 105 °C, extracted. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
 
 What is not met stands in `signoff/pending`, which CI prints. It holds one row, the highest output on the rise that comes 1 µs after a 1 µs input fall: 1.343 V on the drawn core (1.301 V on the schematic). It has three recorded attempts in `doc/attempts/`. Every row, cell and fault of the specification is built.
 
@@ -128,7 +128,7 @@ Rz is (13 + code) dR and the replica 16 dR of the same rppd, so a replica read a
 
 Code 7 holds Rz for rppd 20 % low and code 0 for 23 % high. The trim holds Rz, not Rz·Cc, since the MIM spread of Cc is not measured.
 
-The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of a power-up transient at the same temperature, because the bias has a zero-current state and the clamp a latch. One die takes 11 or 12 simulations (the replica, a power-up at each temperature, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 30 s of CPU on the extracted core. A power-up that stops with "timestep too small" is run once more with finer steps. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
+The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of the regulating die, because the bias has a zero-current state and the clamp a latch. The die is powered up once, by a 120 µs transient at 27 °C. The run that sweeps VIN at 27 °C then sweeps the temperature in 1 °C steps to −40 and to 105 °C, and the last point of each temperature sweep gives the node voltages for the sweep of VIN at that temperature. If that run needs gmin or source stepping, it is repeated without the temperature sweeps, and the die is powered up at −40 and 105 °C instead. One die takes 9 or 10 simulations (the replica, the power-up, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 17 s of CPU on the extracted core. With a power-up at each temperature it took 11 or 12 simulations and about 30 s. Both ways gave the 90 trimmed dies the same codes and figures, and their readings at the check points agreed within 0.1 µV. A power-up that stops with "timestep too small" is run once more with finer steps. All four supplies are read, because the output is not monotonic in VIN: in the run before that change, 210 of the 270 curves (90 dies at three temperatures) had a point between the ends, up to 15 µV, outside the span of the two ends. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
 
 ## Loop model
 
