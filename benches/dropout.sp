@@ -5,11 +5,9 @@ rolvo dropout, VIN ramped down from 1.8 V with a 10 mA sink
 .param vt=8 rz=3
 
 * Start up at 1.8 V, sink 10 mA from 80 us, then lower VIN by 7 mV/us, slow
-* against the loop, from 120 us. The record starts at 100 us.
-* The under-voltage comparator lags a falling VIN by about 4 us, so the output
-* falls 28 mV of VIN later than at DC and the figure reads that much low. A
-* slower end of the ramp stopped the schematic at slow_cold, -40 C, in the
-* switching of the hold-node restore; see the design failures.
+* against the loop, from 120 us. The record starts at 100 us. The output
+* falls 2 % at about 1.28 V, where the pass device runs out of drive, well
+* above the re-arm at about 1.1 V.
 * The hold-node restore switches for about 15 us after the ramp starts before
 * it settles to its share of the fall, so the ramp starts 0.45 V above the
 * dropout point rather than at 3.3 V. From 1.6 V it was still switching there.
