@@ -951,8 +951,10 @@ class Datasheet:
             "- Load current of 0.2 to 10 mA, stable with 200 pF of MIM at the output",
             "- Input of 1.6 to 3.3 V, from −40 to 105 °C",
             "- Rz trim that follows an rppd error of −20 % to +23 %",
-            "- Start-up clamp, re-arm below VREF/0.75 after a brown-out, and gate pull-up and pull-down "
-            "for fast input steps",
+            "- Start-up clamp, re-arm below about 1.1 V with hysteresis and a filter, and gate pull-up and "
+            "pull-down for fast input steps",
+            "- Current limit that follows the bias current, and an output clamp that bounds the return from "
+            "dropout, fast input steps and a cleared short",
         ]
 
     def pins(self) -> list[str]:
@@ -1141,6 +1143,33 @@ class Datasheet:
             *table(["Corner", "Dies", "VT codes", "RZ codes", "Flagged"], rows),
         ]
 
+    def load_edges(self) -> list[str]:
+        lines = ["## Load steps against edge time", ""]
+        found = self.run.bench_figures("load_edge", ("vout_peak", "vout_dip"))
+        if not found:
+            return lines + [f"The load_edge bench did not run in run {self.run.name}, so no table is given."]
+        rows = []
+        for folder, figures in found.items():
+            corner = self.run.corner_of(folder)
+            edge = folder[len(corner):].strip("_")
+            if not edge.startswith("edge_"):
+                raise DatasheetError(f"{shown(self.run.spec / 'load_edge' / folder)}: no edge time in the name")
+            values = []
+            for name in ("vout_peak", "vout_dip"):
+                printed = figures.get(name, [])
+                if len(printed) != 1:
+                    raise DatasheetError(f"{shown(self.run.spec / 'load_edge' / folder)}: {name} is not printed once")
+                values.append(number(printed[0], 4))
+            time = edge[len("edge_"):]
+            rows.append([corner, time[:-1] + {"u": " µs", "n": " ns"}.get(time[-1], time[-1]), *values])
+        return lines + [
+            f"The load steps from 10 to 0.2 mA and back with the edge times below (bench load_edge, run "
+            f"{self.run.name}). With 1 µs edges the loop follows; with 100 ns edges the output moves before "
+            "the loop can, and the output clamp bounds neither excursion.",
+            "",
+            *table(["Corner", "Edge", "Highest after 10 to 0.2 mA (V)", "Lowest after 0.2 to 10 mA (V)"], rows),
+        ]
+
     def layout(self) -> list[str]:
         lines = ["## Layout", ""]
         gds = self.project.core_gds
@@ -1264,6 +1293,7 @@ class Datasheet:
             self.characteristics(),
             self.curves(),
             self.trim(),
+            self.load_edges(),
             self.layout(),
             self.output_load(),
             self.open_items(),

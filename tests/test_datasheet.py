@@ -249,6 +249,29 @@ def test_chosen_codes(case):
     assert "| slow_cold | 1 | 15: 1 | 7: 1 | 1 |" in text
 
 
+def test_load_edges(case):
+    figures = {"tt_edge_1u": (1.26, 1.118), "fast_hot_edge_100n": (1.356, 0.809)}
+    for folder, (peak, dip) in figures.items():
+        log = case / "run" / "spec" / "load_edge" / folder / "post.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"vout_peak = {peak}\nvout_dip = {dip}\n")
+    text = write(case)
+    assert "| tt | 1 µs | 1.26 | 1.118 |" in text
+    assert "| fast_hot | 100 ns | 1.356 | 0.809 |" in text
+
+
+def test_load_edges_not_run(case):
+    assert "The load_edge bench did not run" in write(case)
+
+
+def test_load_edge_without_edge_fails(case):
+    log = case / "run" / "spec" / "load_edge" / "tt" / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("vout_peak = 1.26\nvout_dip = 1.118\n")
+    with pytest.raises(DatasheetError, match="no edge time"):
+        write(case)
+
+
 def test_layout_from_the_gds(case):
     library = gdstk.Library()
     cell = library.new_cell("rolvo_core")
