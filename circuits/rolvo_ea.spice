@@ -53,28 +53,36 @@ XMI2N clamp_n rel_b vss vss sg13_hv_nmos w=1u l=0.6u
 XMI2S relsrc pdelay vin vin sg13_hv_pmos w=2u l=0.5u
 
 * UNDER-VOLTAGE RE-ARM
-* Below VIN = 1.1 V the amplifier has lost its headroom. The divider tap then
-* falls under vref, XMUA outruns XMUB and uvlo rises, which clamps the gate and
-* empties Crel: the clamp lets go only a whole delay after VIN is back. With
-* uvlo high XMUH opens and the tap drops from 10/11 to 10/12 of VIN, so VIN
-* must climb past about 1.2 V to clear it. That 0.1 V of hysteresis covers a
-* source resistance of 10 Ohm at 10 mA and ripple of 40 mV peak to peak.
-* Above 1.1 V a dip is ridden through in dropout, and the output side
-* (rolvo_clamp) bounds its return. The comparison needs no bias current, so it
-* acts while the bias fades; below that rel follows VIN down.
-XRUV1 vin uvs vss rhigh w=0.5u l=100u       ; 0.27 MOhm a unit, 3.2 MOhm in all
-XRUV2 uvs uvtap vss rhigh w=0.5u l=100u
-XRUV3 uvtap uvb1 vss rhigh w=0.5u l=100u
-XRUV4 uvb1 uvb2 vss rhigh w=0.5u l=100u
-XRUV5 uvb2 uvb3 vss rhigh w=0.5u l=100u
-XRUV6 uvb3 uvb4 vss rhigh w=0.5u l=100u
-XRUV7 uvb4 uvb5 vss rhigh w=0.5u l=100u
-XRUV8 uvb5 uvb6 vss rhigh w=0.5u l=100u
-XRUV9 uvb6 uvb7 vss rhigh w=0.5u l=100u
-XRUV10 uvb7 uvb8 vss rhigh w=0.5u l=100u
-XRUV11 uvb8 uvb9 vss rhigh w=0.5u l=100u
-XRUV12 uvb9 vss vss rhigh w=0.5u l=100u
-XMUH uvs uvlo vin vin sg13_hv_pmos w=1u l=1u     ; shorts XRUV1 while VIN is good
+* Below VIN = 1.25 V the output cannot be held at 1.2 V, and on a return from
+* there the pass device, fully on, would carry the output up with VIN. The
+* divider tap then falls under vref, XMUA outruns XMUB and uvlo rises, which
+* clamps the gate and empties Crel: the clamp lets go only a whole delay after
+* VIN is back. With uvlo high XMUH opens and the tap drops from 12/15 to 12/17
+* of VIN, so VIN must climb past about 1.42 V to clear it. That hysteresis
+* covers a source drop of 10 mA in 10 Ohm together with 40 mV of ripple.
+* Above the threshold a dip is ridden through in dropout, and the output
+* booster (rolvo_clamp) bounds its return. A first threshold of 1.1 V left
+* dips to 1.13 to 1.22 V at light load to ride through, and their returns
+* overshot to 1.4 V. The comparison needs no bias current, so it acts while
+* the bias fades; below that rel follows VIN down.
+XRUV1 vin uvs1 vss rhigh w=0.5u l=100u       ; 0.27 MOhm a unit, 4.6 MOhm in all
+XRUV2 uvs1 uvs vss rhigh w=0.5u l=100u
+XRUV3 uvs uvt1 vss rhigh w=0.5u l=100u
+XRUV4 uvt1 uvt2 vss rhigh w=0.5u l=100u
+XRUV5 uvt2 uvtap vss rhigh w=0.5u l=100u
+XRUV6 uvtap uvb1 vss rhigh w=0.5u l=100u
+XRUV7 uvb1 uvb2 vss rhigh w=0.5u l=100u
+XRUV8 uvb2 uvb3 vss rhigh w=0.5u l=100u
+XRUV9 uvb3 uvb4 vss rhigh w=0.5u l=100u
+XRUV10 uvb4 uvb5 vss rhigh w=0.5u l=100u
+XRUV11 uvb5 uvb6 vss rhigh w=0.5u l=100u
+XRUV12 uvb6 uvb7 vss rhigh w=0.5u l=100u
+XRUV13 uvb7 uvb8 vss rhigh w=0.5u l=100u
+XRUV14 uvb8 uvb9 vss rhigh w=0.5u l=100u
+XRUV15 uvb9 uvb10 vss rhigh w=0.5u l=100u
+XRUV16 uvb10 uvb11 vss rhigh w=0.5u l=100u
+XRUV17 uvb11 vss vss rhigh w=0.5u l=100u
+XMUH uvs uvlo vin vin sg13_hv_pmos w=1u l=1u     ; shorts XRUV1 and XRUV2 while VIN is good
 XMUA uvmir vref vss vss sg13_hv_nmos w=0.3u l=10u  ; 0.1 to 0.6 uA at vgs 1 V
 XMUB uvlo uvtap vss vss sg13_hv_nmos w=0.3u l=10u
 XMUP uvmir uvmir vin vin sg13_hv_pmos w=2u l=2u
@@ -82,8 +90,9 @@ XMUQ uvlo uvmir vin vin sg13_hv_pmos w=2u l=2u
 XMRST rel uvlo vss vss sg13_hv_nmos w=2u l=0.6u
 XMUC clamp_n uvlo vss vss sg13_hv_nmos w=2u l=0.6u  ; clamps at once, ahead of rel
 
-* Ripple and glitches shorter than a few us do not reach the re-arm: uvlo
-* swings on 0.1 to 0.6 uA, so 1 pF on it takes 2 to 8 us.
+* Glitches shorter than about half a microsecond do not reach the re-arm:
+* uvlo swings on 0.1 to 0.6 uA into 0.15 pF and its wiring. 1 pF took 2 to
+* 8 us, and on the drawn core a 10 us dip to 1.0 V at slow_cold passed it by.
 XCUV uvlo vss cap_cmim w=10u l=10u          ; 0.15 pF
 
 * GATE CLAMP

@@ -68,7 +68,7 @@ GROUPS = [
         ["xcomp.xsw0", "xcomp.xsw1", "xcomp.xsw2"],
     ]),
     ("divider", "vss", [
-        ["~xea.xruv1", "xclamp.xrk1", "xclamp.xrk2"] + [f"xea.xruv{k}" for k in range(1, 13)] + ["~xea.xruv1"],
+        ["~xea.xruv1", "xclamp.xrk1", "xclamp.xrk2"] + [f"xea.xruv{k}" for k in range(1, 18)] + ["~xea.xruv1"],
     ]),
     ("plimit", "vin", [  # as nlimit, for LU.a
         ["xlim.xmlg", "xlim.xmld", "xlim.xmpa", "xlim.xmpb", "xclamp.xmod", "xclamp.xmog"],
