@@ -1,14 +1,16 @@
 .subckt rolvo_clamp vin vss nbias vref fb gate vout
 
 * OVER-VOLTAGE BOOSTER
-* Once fb passes vref by nUt ln 2 (20 to 30 mV, about 2 % of the output) the
-* fb side of the pair outruns the mirror, and the excess flows through XMOD
-* and 50 times over through XMOG into the gate. It is a current booster, not
-* a comparator: a comparator driving the gate to VIN chattered with the pass
-* device at 10 mA. 1.5 uA of tail gives it about 1 mS of gain up to 75 uA.
-XMOT ovtail nbias vss vss sg13_hv_nmos w=30u l=4u   ; 3/4 unit, 1.5 uA
-XMOA ovn fb ovtail vss sg13_hv_nmos w=3u l=1u
-XMOB ovd vref ovtail vss sg13_hv_nmos w=4u l=1u
+* Once fb passes vref by nUt ln (4/3), about 10 mV above the park's share,
+* the fb side of the pair (XMOA, 3/4 of XMOB) outruns the mirror, and the
+* excess flows through XMOD and 60 times over through XMOG into the gate. It
+* is a current booster, not a comparator: a comparator driving the gate to VIN
+* chattered with the pass device at 10 mA. A tail of 1.5 uA and a pair of 3
+* and 4 um left the drawn core's return from a 2 us dip to 1.27 V at
+* slow_cold, 0.2 mA, at 1.321 V; 2 uA and twice the widths give 1.316 V.
+XMOT ovtail nbias vss vss sg13_hv_nmos w=40u l=4u   ; one unit, 2 uA
+XMOA ovn fb ovtail vss sg13_hv_nmos w=6u l=1u
+XMOB ovd vref ovtail vss sg13_hv_nmos w=8u l=1u
 XMOP ovd ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOQ ovn ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOD ovn ovn vin vin sg13_hv_pmos w=0.5u l=2u
@@ -31,9 +33,22 @@ XMOC vss ppark ovn vin sg13_hv_pmos w=4u l=1u
 * of Ck against Rk, and XMKG pulls the gate up. Slower rises (start-up,
 * line and load steps) leave kick near ground.
 XCK vout kick cap_cmim w=26u l=26u                  ; 1 pF
-XRK1 kick krk vss rhigh w=0.5u l=100u              ; 0.27 MOhm a unit
+XRK1 kick krk vss rhigh w=0.5u l=100u              ; 0.27 MOhm a unit, 0.54 MOhm in all
 XRK2 krk vss vss rhigh w=0.5u l=100u
 XMK kp kick vss vss sg13_hv_nmos w=4u l=0.6u
 XMKL kp vss vin vin sg13_hv_pmos w=0.5u l=4u
 XMKG gate kp vin vin sg13_hv_pmos w=8u l=0.5u
+
+* DROPOUT FLOOR
+* In dropout the amplifier pulls the gate towards ground, far below the level
+* the load needs, and when VIN returns the output follows it up until the
+* booster has lifted the gate back. XMFF, a follower from VIN with its gate on
+* the output, holds the pass gate no lower than one NMOS Vgs under the output
+* (0.40 V at slow_cold, 0.63 V at fast_hot with the output held at 1.2 V, in
+* the model's block runs). In
+* regulation the gate sits above the output and XMFF is off. 32 um: 16 to 64
+* um all took the return from a 20 us dip to 1.3 V at ss, 105 C, 10 mA from
+* 1.297 to 1.27 to 1.28 V on the schematic, and the drawn core's from 1.324 to
+* 1.293 V; the 10 mA dropout point still leaves about half the row's 300 mV.
+XMFF vin vout gate vss sg13_hv_nmos w=32u l=1u ng=4
 .ends rolvo_clamp

@@ -84,17 +84,21 @@ XRUV16 uvb10 uvb11 vss rhigh w=0.5u l=100u
 XRUV17 uvb11 vss vss rhigh w=0.5u l=100u
 XMUH uvs uvlo vin vin sg13_hv_pmos w=1u l=1u     ; shorts XRUV1 and XRUV2 while VIN is good
 XMUA uvmir vref vss vss sg13_hv_nmos w=0.3u l=10u  ; 0.1 to 0.6 uA at vgs 1 V
-XMUB uvlo uvtap vss vss sg13_hv_nmos w=0.3u l=10u
+XMUB uvlo uvtap vss vss sg13_hv_nmos w=1.2u l=10u ng=4
 XMUP uvmir uvmir vin vin sg13_hv_pmos w=2u l=2u
-XMUQ uvlo uvmir vin vin sg13_hv_pmos w=2u l=2u
+XMUQ uvlo uvmir vin vin sg13_hv_pmos w=8u l=2u
 XMRST rel uvlo vss vss sg13_hv_nmos w=2u l=0.6u
 XMUC clamp_n uvlo vss vss sg13_hv_nmos w=2u l=0.6u  ; clamps at once, ahead of rel
 
-* Glitches shorter than about half a microsecond do not reach the re-arm:
-* uvlo swings on 0.1 to 0.6 uA into 0.15 pF and its wiring. 1 pF took 2 to
-* 8 us, and on the drawn core a 10 us dip to 1.0 V at slow_cold passed it by.
-XCUV uvlo vss cap_cmim w=10u l=10u          ; 0.15 pF
-
+* XMUB and XMUQ are four times XMUA and XMUP (XMUB as four 0.3 um fingers,
+* for the same narrow-channel threshold), so uvlo swings on four times the
+* current at the same threshold. With 1:1 and a 0.15 pF filter capacitor, a
+* 2 us dip to 1.2 V at slow_cold left uvlo half way up on the drawn core, and
+* the return, still riding through in dropout, overshot to 1.42 V. The
+* comparator's own slew into about 0.13 pF of wiring and gates is the filter
+* now: it sets uvlo within about 0.3 us of a dip 50 mV under the threshold.
+* Dips above the threshold are ridden through, and the booster bounds their
+* return.
 * GATE CLAMP
 * Holds the pass gate at VIN until release; 10 um overpowers the 20 uA tail
 * and follows a 1 us VIN ramp into 20 pF of gate load.

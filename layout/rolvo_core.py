@@ -36,7 +36,7 @@ GROUPS = [
          "xea.xmfl", "xea.xmfn", "xea.xmsb", "xea.xmsin", "xea.xmsr", "xea.xmsl", "xea.xmpsr", "xea.xmpdn"],
     ]),
     ("nlimit", "vss", [  # tall devices at the row's ends, within 20 um of the ring's sides (LU.b)
-        ["xlim.xmx1", "xlim.xmx2", "xlim.xmlb", "xlim.xmnd", "xlim.xmng", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
+        ["xlim.xmx1", "xlim.xmx2", "xclamp.xmff", "xlim.xmlb", "xlim.xmnd", "xlim.xmng", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
          "xclamp.xmot", "xclamp.xmor"],
     ]),
     ("tail", "vss", [
@@ -78,7 +78,7 @@ GROUPS = [
 ]
 SIDE_GROUPS = {"divider", "plimit"}  # beside the small MIMs, not in the stack
 SIDE_TRIES = 200        # 0.1 um steps up for a side group's tracks
-MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall", "xea.xcuv",
+MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall",
         "xclamp.xck"]  # column, top first
 
 # Trunks run left to right in this order, then the other ports, then the rest
@@ -356,6 +356,16 @@ def place_rows(devices, cells, ports):
     return groups
 
 
+def interleave(names):
+    """The first half and the second half of a sorted list, alternately. Nets
+    of one block sort together, and some of them swing against each other (the
+    re-arm's output and mirror): side by side over the core's height their
+    coupling slowed both. Interleaved, each sits beside a net of another
+    block, mostly a static trim line."""
+    half = (len(names) + 1) // 2
+    return [n for pair in zip(names[:half], names[half:] + [None]) for n in pair if n is not None]
+
+
 def assign_tracks(intervals, rank):
     # left-edge packing, trunk nets reach out to their trunks
     ends, tracks = [], {}
@@ -488,7 +498,7 @@ def main(folder):
     regions += [set(devices[path]["nets"]) for path in MIMS]
     shared = {n for n in set().union(*regions) if sum(n in r for r in regions) > 1}
     first = [n for n in TRUNK_ORDER if n in shared | set(ports)]
-    trunk_nets = first + [p for p in ports if p not in first] + sorted(shared - set(ports) - set(first))
+    trunk_nets = first + [p for p in ports if p not in first] + interleave(sorted(shared - set(ports) - set(first)))
 
     mims = [(path, cells[variant_name(devices[path])]) for path in MIMS]
     column = max(c.bounding_box()[1][0] - c.bounding_box()[0][0] for _, c in mims)
