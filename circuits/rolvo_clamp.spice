@@ -5,12 +5,13 @@
 * the fb side of the pair (XMOA, 3/4 of XMOB) outruns the mirror, and the
 * excess flows through XMOD and 60 times over through XMOG into the gate. It
 * is a current booster, not a comparator: a comparator driving the gate to VIN
-* chattered with the pass device at 10 mA. A tail of 1.5 uA and a pair of 3
-* and 4 um left the drawn core's return from a 2 us dip to 1.27 V at
-* slow_cold, 0.2 mA, at 1.321 V; 2 uA and twice the widths give 1.316 V.
-XMOT ovtail nbias vss vss sg13_hv_nmos w=40u l=4u   ; one unit, 2 uA
-XMOA ovn fb ovtail vss sg13_hv_nmos w=6u l=1u
-XMOB ovd vref ovtail vss sg13_hv_nmos w=8u l=1u
+* chattered with the pass device at 10 mA. The tail is 1.5 uA because at no
+* load, slow_cold, VIN 1.6 V a stronger booster (1.8 uA and up, or the pair
+* at twice the width) kicked the gate up to VIN, and the output then cycled
+* between 1.12 and 1.23 V every 4.8 us on the drawn core.
+XMOT ovtail nbias vss vss sg13_hv_nmos w=30u l=4u   ; 3/4 unit, 1.5 uA
+XMOA ovn fb ovtail vss sg13_hv_nmos w=3u l=1u
+XMOB ovd vref ovtail vss sg13_hv_nmos w=4u l=1u
 XMOP ovd ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOQ ovn ovd vin vin sg13_hv_pmos w=1u l=1u
 XMOD ovn ovn vin vin sg13_hv_pmos w=0.5u l=2u

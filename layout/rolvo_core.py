@@ -366,13 +366,39 @@ def interleave(names):
     return [n for pair in zip(names[:half], names[half:] + [None]) for n in pair if n is not None]
 
 
+# Nets that swing against each other and must not run on neighbouring tracks
+# where they overlap: the booster's output and its mirror node, the re-arm's
+# output and its mirror node. Side by side, 28 fF between the booster's two
+# nodes held the drawn core's return from a light-load dip 10 mV higher.
+APART = {frozenset(pair) for pair in [("xclamp.ovn", "xclamp.ovd"), ("xea.uvlo", "xea.uvmir"),
+                                      ("xea.uvmir", "xea.uvs")]}
+
+
 def assign_tracks(intervals, rank):
-    # left-edge packing, trunk nets reach out to their trunks
+    # left-edge packing, trunk nets reach out to their trunks; a net of an
+    # APART pair skips a track beside its partner where their spans overlap
     ends, tracks = [], {}
+
+    def beside_partner(net, start, end, index):
+        for other, k in tracks.items():
+            if abs(k - index) == 1 and frozenset((net, other)) in APART:
+                low, high = intervals[other]
+                if low < end and start < high:
+                    return True
+        return False
+
     for net, (start, end) in sorted(intervals.items(), key=lambda item: (item[1][0], rank.get(item[0], 0), item[0])):
-        free = [k for k, last in enumerate(ends) if start - last >= TRACK_PITCH + 0.3]
-        index = free[0] if free else len(ends)
-        ends[index:index + 1] = [end]
+        free = [k for k, last in enumerate(ends)
+                if start - last >= TRACK_PITCH + 0.3 and not beside_partner(net, start, end, k)]
+        if free:
+            index = free[0]
+        else:
+            index = len(ends)
+            if beside_partner(net, start, end, index):
+                ends.append(-math.inf)  # an empty track between the two
+                index += 1
+            ends.append(None)
+        ends[index] = end
         tracks[net] = index
     return tracks
 

@@ -264,7 +264,10 @@ def fit_comp(frequency: np.ndarray, y_go: np.ndarray, y_oo: np.ndarray, y_gg: np
     omega = 2 * np.pi * frequency
     z = -1 / y_go
     cc = 1 / positive(np.mean(-omega[inside] * z[inside].imag), "1/Cc")
-    series = positive(np.mean(z[inside].real), "Rz")
+    # Rz from the band's top decade: lower down, a conductance of a nanosiemens
+    # between vout and the gate (leakage of the devices on both) swamps Re(-1/Y_go).
+    top = band(frequency, (CAP_BAND[1] / 10, CAP_BAND[1]), "compensation series resistance")
+    series = positive(np.median(z[top].real), "Rz")
     low = band(frequency, LOW_BAND, "amplifier output")
     gout = positive(np.mean((y_gg + y_go)[low].real), "amplifier output conductance")
     well = positive(np.mean((y_oo + y_go)[inside].imag / omega[inside]), "core capacitance on vout")
@@ -615,12 +618,23 @@ Vlvout lvout 0 DC {vout:.9g} AC 0
         f"dc vcgate {gate - vdd:.9g} 0 {SWING_SWEEP}",
         "let isource = i(vcgate)",
         "wrdata swing_source.dat isource",
-        f"alter vcfb dc={fb:.9g}",
+    ]
+    return circuit, ".control\n" + "\n".join(control) + "\n.endc\n"
+
+
+def under_voltage_control(vdd: float) -> str:
+    """Control block of the re-arm's sweep, run on the blocks circuit apart
+    from the rest: the sweep crosses the re-arm's hysteresis, where ngspice
+    steps gmin, and that says nothing of the operating point before it."""
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
         f"dc vin {vdd:.9g} {UV_LOWEST} -{UV_SWEEP}",
         "let iclamp = i(vcgate)",
         "wrdata under_voltage.dat iclamp",
     ]
-    return circuit, ".control\n" + "\n".join(control) + "\n.endc\n"
+    return ".control\n" + "\n".join(control) + "\n.endc\n"
 
 
 def pass_deck(vdd: float) -> tuple[str, str]:
@@ -711,6 +725,10 @@ def run_blocks(folder: Path, header: Path, netlist: Path, settled: Path, code: i
                                folder, "blocks")
     acbench.refuse_transient_op(log, "blocks")
     op.update({name: echoed(log, name) for name in ECHOES}, vin=vdd)
+    log = acbench.run_composed("rolvo re-arm sweep at the 1 mA operating point", header, netlist, circuit,
+                               under_voltage_control(vdd), folder, "under_voltage")
+    if "Transient op" in log:
+        raise ModelError("under_voltage: the operating point fell back to a transient one")
 
     circuit, control = pass_deck(vdd)
     acbench.run_composed("rolvo pass device characteristic", header, netlist, circuit, control, folder, "pass")

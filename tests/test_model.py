@@ -399,3 +399,28 @@ def test_compile_without_openvaf(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ModelError, match="openvaf is not on PATH"):
         model.compile_model(tmp_path)
+
+
+def test_blocks_deck_leaves_the_re_arm_sweep_out():
+    op = {"fb": 1.0, "gate": 2.4, "vout": 1.2}
+    _, control = model.blocks_deck(op, 3.3, 3, "")
+    assert "\nop\n" in control and "dc vin" not in control and "under_voltage.dat" not in control
+
+
+def test_under_voltage_control_sweeps_vin_down_after_its_own_op():
+    control = model.under_voltage_control(3.3)
+    lines = control.splitlines()
+    assert lines.index("op") < next(k for k, line in enumerate(lines) if line.startswith("dc vin 3.3 "))
+    sweep = next(line for line in lines if line.startswith("dc vin")).split()
+    assert float(sweep[2]) == 3.3 and float(sweep[3]) < 3.3 and float(sweep[4]) < 0
+    assert "wrdata under_voltage.dat iclamp" in lines
+
+
+def test_comp_network_with_a_leak_between_vout_and_gate():
+    # 1 nS between vout and the gate, as a drawn core showed: at 1 kHz it
+    # outweighs Cc in Re(-1/Y_go), whose mean over 1 kHz to 1 MHz goes
+    # negative, and Rz must still come out right.
+    y_go, y_oo, y_gg = core_ports(COMP)
+    fit = model.fit_comp(FREQUENCY, y_go + 1e-9, y_oo, y_gg)
+    assert fit["rz"] == pytest.approx(COMP["rz"], rel=0.02)
+    assert fit["cc"] == pytest.approx(COMP["cc"], rel=0.02)

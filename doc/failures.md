@@ -232,3 +232,53 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: with the die powered up at 1.6 V and the 7 mV/µs ramp started there, 6 of 30 schematic samples at slow_cold, −40 °C stopped with "timestep too small" near VIN = 1.39 V. The extracted core passed all 62 runs, within 0.55 mV of the ramp from 3.3 V.
 - Cause: when a slow fall starts, the hold-node restore switches on and off for about 15 µs before it settles to a steady share of the fall (pgo near 0.6 V). From 3.3 V that happens far above the dropout point. From 1.6 V it was still switching there, and on the schematic the switching stopped the step control.
 - Fix: the ramp starts at 1.8 V. The restore has settled by 1.7 V, 50 µs before the dropout point, and all 62 extracted runs pass within 0.5 mV of the ramp from 3.3 V. On the schematic one run in 62 still stops at the re-arm itself, the nominal die at −40 °C (from 2.2 V it was the nominal die at 105 °C), so which schematic run stops there follows small changes of the trajectory.
+
+## Limit threshold tripping on a fast input fall
+- Symptom: with the limit's threshold current sourced from a PMOS on VIN, a 1 µs fall of VIN from 3.3 to 1.6 V took the output to 0.96 V (`line_dip`).
+- Cause: the PMOS's gate node lagged the falling VIN, so its current collapsed for the length of the edge and the limit read every load as over its threshold.
+- Fix: the threshold is one bias unit sunk to ground at the comparison node (XMLB), against the sense current mirrored from VIN; a fall of VIN moves neither.
+
+## Limit loop ringing with a hundredfold pull
+- Symptom: with the limit's excess mirrored 100 times onto the gate, the input current in the 1 Ω short rang at about 3.3 MHz at fast_hot.
+- Cause: the limit is a second loop around the pass device, through the sense finger and two mirrors, and at a hundredfold gain its crossover came near the mirrors' poles.
+- Fix: 50 times (XMLG 12.5 µm against XMLD 0.5 µm). Row `limit_ripple` prints the ripple of the input current over the last 5 µs of the short, at most 1 mA.
+
+## Light-load dips ridden through under a 1.1 V re-arm
+- Symptom: with the re-arm at about 1.1 V, the fresh review's dips to 1.13 to 1.22 V at 0.2 and 1 mA returned with the output at 1.36 to 1.49 V.
+- Cause: those dips leave the pass device fully on with the output a few mV under VIN, and the output follows the returning VIN until the booster has lifted the gate.
+- Fix: the re-arm falls at about 1.25 V and rises at about 1.43 V (a ladder tap of 12/15 of VIN, 12/17 once tripped). Row `brownout_peak_light` holds 2 µs dips to 1.2, 1.27 and 1.3 V at 0.2 and 1 mA.
+
+## Re-arm filter too slow on the drawn core
+- Symptom: with 1 pF on the comparator's output, a 10 µs dip to 1.0 V at slow_cold passed the re-arm by on the drawn core. With 0.15 pF, a 2 µs dip to 1.2 V at tt left the output at 1.423 V on return (CI run), and 1.387 V at slow_cold with the capacitor taken out.
+- Cause: the comparator swings its output on 0.1 to 0.6 µA. The drawn core added about 0.13 pF of wiring to that node, 45 fF of it from the mirror node on the next trunk, which swings the other way. The comparator then took about 2 µs to set, and the dip ended with it half way up.
+- Fix: the output branch carries four times the current at the same threshold (XMUB as four 0.3 µm fingers, XMUQ 8 µm), the capacitor is gone, and the trunks of nets that sort together by name are interleaved, so each runs beside another block's net. The 2 µs dip to 1.2 V now restarts the output cleanly at every corner (peak 1.200 V).
+
+## Return from dropout at 10 mA
+- Symptom: a 20 µs dip to 1.3 V at 10 mA returned at 1.327 V at slow_cold and 1.324 V at the slow corner at 105 °C on the drawn core (three attempts on the booster and the pull-up, `doc/attempts/`).
+- Cause: in dropout the amplifier winds the gate down to its floor, about 0.2 V, far below the 0.5 to 0.7 V the 10 mA needs, and the booster must lift all of that within the first 50 ns of the return.
+- Fix: a follower from VIN with its gate on the output (XMFF, 32 µm NMOS) holds the pass gate no lower than one NMOS Vgs under the output. The same returns peak at 1.293 V and 1.289 V on the drawn core. The 10 mA dropout point rose from about 0.10 to 0.16 V, against the row's 0.30 V.
+
+## Booster slow on the drawn core at light load
+- Symptom: a 2 µs dip to 1.27 V at slow_cold, 0.2 mA returned at 1.331 V on the drawn core and 1.279 V on the schematic.
+- Cause: the booster's output node took about 80 fF of wiring, 28 fF of it from its own mirror node on the neighbouring track, which swings the other way, and its 1.5 µA tail swung it 30 to 40 ns later than on the schematic. Taking those capacitors out of the extracted netlist gave 1.291 V; taking out only the 28 fF, 1.311 V.
+- Fix: the interleaved trunks (1.321 V), and a track rule that keeps the booster's two nodes, and the re-arm's output and mirror, off neighbouring tracks where they overlap. The case now returns at 1.317 V (`signoff sim`, drawn core).
+
+## No-load cycling with a stronger booster
+- Symptom: with the booster's tail at 2 µA, or its pair at twice the width, the `iq` bench at slow_cold (no load, VIN 1.6 V) stopped on "not settled: 27.88 µA, then 26.89 µA". The output cycled between 1.12 and 1.23 V every 4.8 µs on the drawn core.
+- Cause: at no load an overshoot past the booster's trip kicked the gate up to VIN, and the output then fell until the amplifier had wound the gate back down, far enough to overshoot again. On the drawn core the cycle sustained itself from a tail of 1.8 µA up; 1.65 µA and the committed 1.5 µA settle.
+- Fix: the booster keeps its 1.5 µA tail and 3 and 4 µm pair; the light-load return was taken down by the track rule instead (entry above).
+
+## Model refused a sound operating point
+- Symptom: the `model` bench stopped with "blocks: the operating point did not converge from the settled nodesets", at slow_cold in one CI run and at fast_hot in the next.
+- Cause: the operating point converged at once. The same deck's last analysis, a DC sweep of VIN through the re-arm, stepped gmin where the re-arm's hysteresis makes the sweep jump, and ngspice prints its notes on stderr, so the refusal could not tell which analysis they came from.
+- Fix: the re-arm sweep runs as a deck of its own after the block runs. Only the blocks deck must be free of stepping, and the sweep's run must not fall back to a transient operating point.
+
+## Model's Rz negative at fast_hot
+- Symptom: after the core was redrawn, the model stopped at fast_hot with "Rz = -1228 is not positive".
+- Cause: Rz's starting value was the mean of Re(−1/Y_go) over 1 kHz to 1 MHz. At 1 kHz about 1 nS between vout and the gate outweighs Cc there, and it drove the mean negative.
+- Fix: the start comes from the median over the band's top decade (100 kHz to 1 MHz). The fit itself, over all three admittances, is unchanged; the model's phase margin agrees within 1.7° at every corner.
+
+## Layout: a tall follower in the middle of a row
+- Symptom: `make rules` failed LU.b in the NMOS limit group, with N+ 26.7 µm from a tie.
+- Cause: the 32 µm follower, drawn as one finger, stood in the middle of a row whose tall devices must sit at the ring's sides.
+- Fix: four fingers of 8 µm.
