@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review-startup crossings rz-ends spreads-check plots clean
+.PHONY: all gmid test signoff check review-startup review-protection crossings rz-ends spreads-check plots clean
 
 # MAIN JOB: the typical load step and its table, on the drawn core
 all: layout
@@ -36,6 +36,17 @@ review-startup: $(VENV)/done
 	for ramp in 1u 2u 3u 5u 10u; do \
 	  signoff sim signoff/rolvo.toml startup --corner fast_hot --at ramp=$$ramp || exit 1; \
 	done
+
+# Outside CI: the short released over 5 and 20 us at 0.2 mA, and a 25 Ohm
+# overload released over 1 us and 100 ns (fresh review of the protection, G3, G4)
+# Both runs go ahead and print; the target fails if either misses a row.
+review-protection: $(VENV)/done
+	@status=0; \
+	signoff sim signoff/rolvo.toml short --at iload=0.2m --at trel=5u,20u --samples 0 \
+	  --out build/review_release || status=1; \
+	signoff sim signoff/rolvo.toml short --at rshort=25 --at trel=1u,100n --at iload=0.2m,10m --samples 0 \
+	  --out build/review_overload || status=1; \
+	exit $$status
 
 # Outside CI: each block's shortest bench at the crossings of the corner ranges.
 # The configuration is written into build/, where CI never runs it.

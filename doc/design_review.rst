@@ -372,7 +372,7 @@ Netlist checks
 
 The kit's hv subcircuits compute junction areas when ``as`` is left at 0, which every device here does. The operating-point listing of the ``loop`` deck at tt, 1 mA shows them set: 9.54 µm² source and 6.84 µm² drain on one input-pair instance (36 µm, 4 fingers), 1143 µm² and 1140 µm² on the pass device (6 mm, 600 fingers), 83.5 µm² and 76 µm² on a divider switch.
 
-The extraction of the drawn core (``signoff extract``, capacitance only) gives 3.9 pF of wiring in all. The largest share, about 0.43 pF, lies between nbias and vss. nbias drives about 3,250 µm² of gate, and Magic's SG13G2 rules appear to apply their poly area capacitance (87.4 aF/µm²) under the gates as well. That would be about 0.28 pF that the device models already hold. It adds capacitance to a bias node, which slows nothing that a row measures, so it is left as it is and not counted as a fault of the extraction.
+The extraction of the drawn core (``signoff extract``, capacitance only) gave 3.9 pF of wiring in all before the limit and the clamp were drawn, and gives 5.0 pF now. When this was written the largest share, about 0.43 pF, lay between nbias and vss. nbias drives about 3,250 µm² of gate, and Magic's SG13G2 rules appear to apply their poly area capacitance (87.4 aF/µm²) under the gates as well. That would be about 0.28 pF that the device models already hold. It adds capacitance to a bias node, which slows nothing that a row measures, so it is left as it is and not counted as a fault of the extraction.
 
 Waveforms looked at
 -------------------
