@@ -16,11 +16,13 @@ XDUT vin 0 vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep rolvo
 Xcl vout 0 load_200p
 Rload vout 0 {1.2/iload}
 
+* Steps of up to 50 ns: against 20 ns, no figure of the three corners moved
+* by more than 0.4 mV, for half the CPU.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
-tran 10n 400u 80u 20n
+tran 10n 400u 80u 50n
 let vin = v(vin)
 let vout = v(vout)
 wrdata line_step.dat vin vout

@@ -217,6 +217,118 @@ The S1 and S2 repairs added a mode (the re-arm) and new circuits to the amplifie
      - None.
      - In the CI run all 62 dropout runs on the drawn core finished.
 
+Review of the regulator as built, and of the protection plan
+-----------------------------------------------------------
+
+A review of the regulator as built (before any protection) found P1 to P5, and the review of the plan for protection added Q3 and Q4. The fixes are the current limit (``rolvo_limit`` with a sense finger and cascode in ``rolvo_pass``), the output clamp (``rolvo_clamp``: over-voltage booster, release kick and dropout floor) and a new re-arm in ``rolvo_ea``. Figures are from the CI run ``signoff run signoff/rolvo.toml`` (core extracted, pass device and divider schematic) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - 1 mA, VOUT shorted through 1 Ω for 20 µs and released over 1 µs: 738 mA at fast_hot, and VOUT peaked at 3.287 V on the release.
+     - high
+     - A sense finger of 1/600 with its drain held at the output's level by a cascode, 1/21 of its current against one bias unit, the excess mirrored 50 times onto the gate. The booster and the release kick bound the return (see P4 and the failure notes).
+     - Own rows on ``short``: ``current_limit`` 38.5 mA at worst (fast_hot, 10 mA), ``current_limit_mismatch`` 41.3 mA over 30 samples at fast_hot, ``limit_ripple`` 0.13 µA, ``short_peak`` 1.2016 V (slow_cold, 0.2 mA). Stretch row ``limit_peak``: the first 0.2 µs still reaches 135 mA (slow_cold, 10 mA) while the limit takes over; no row gates it.
+   * - P2
+     - ss, 105 °C, 10 mA, 20 µs dips to 1.30 to 1.35 V: the return peaked at 1.327 to 1.354 V, and 11 of 30 mismatch runs passed 1.32 V.
+     - medium-high
+     - The gate at its floor is left as dropout; the booster bounds the return, and the dropout floor (XMFF) keeps the gate from winding down further than one NMOS Vgs under the output.
+     - ``brownout_peak_near`` (1.32, 1.34, 1.37 V at 10 mA, every corner) 1.284 V; ``brownout_peak_hot`` (slow corner at 105 °C, dips 1.0 to 1.37 V) 1.290 V; ``brownout_peak_mismatch`` (1.34 V, 30 samples) 1.297 V; ``brownout_peak`` 1.299 V.
+   * - P3
+     - A slow input ramp with ripple made the output pulse 2 to 3 times, 18 times from a 5 Ω, 100 nF source; a 2 µs dip to 1.3 V reset the rail.
+     - medium
+     - The re-arm falls at about 1.25 V and rises at about 1.43 V (0.17 V of hysteresis); a dip above it is ridden through in dropout.
+     - ``rearm_restarts`` 0 at every corner; ``glitch_dip`` 1.129 V and ``glitch_peak`` 1.247 V. The 5 Ω, 100 nF source is case G5 below.
+   * - P4
+     - ``line_peak`` 1.343 V on the drawn core (rise 1 µs after a fall).
+     - medium
+     - The booster acts on fb above about 1 % and pulls the gate up.
+     - ``line_peak`` 1.285 V (tt, 0.2 mA); it has left ``signoff/pending``.
+   * - P5
+     - 10 to 0.2 mA with 100 ns edges peaked at 1.48 to 1.50 V and dipped to 0.81 to 0.86 V.
+     - minor
+     - None in the circuit; the datasheet gives the response against edge time.
+     - Stretch rows ``load_edge_peak`` and ``load_edge_dip`` (1 µs and 100 ns edges): with 100 ns edges the peak reaches 1.378 to 1.412 V and the dip 0.797 to 0.844 V; with 1 µs edges 1.259 V and 1.106 V at worst. The booster does not bound the 100 ns release under 1.32 V.
+   * - Q3
+     - The bias current is lowest at slow_cold and highest at fast_hot, so a limit set at the slow hot corner cuts the rated load at slow_cold.
+     - medium-high
+     - The window's ends are slow_cold and fast_hot, both under mismatch.
+     - ``limit_headroom`` 20.2 mA at slow_cold, ``limit_headroom_hot`` 29.7 mA (slow corner, 105 °C), ``limit_headroom_mismatch`` 18.5 mA over 30 samples, all at least 15 mA; ``current_limit_mismatch`` at fast_hot above.
+   * - Q4
+     - A re-arm keyed on the gate at its floor would hiccup on a sustained sag at 10 mA.
+     - medium
+     - The re-arm keys on VIN (a ladder tap against VREF) below the amplifier's headroom. It sits at about 1.25 V rather than 1.1 V, because dips to 1.13 to 1.22 V at light load returned at up to 1.49 V (G1). The dropout rows now read the pass device with the floor's gate limit, not the comparator.
+     - ``dropout`` 159.7 mV, ``dropout_mismatch`` 163.4 mV (slow corner, −40 and 105 °C); ``glitch_dip`` and ``rearm_restarts`` above.
+
+Fresh review of the protection
+------------------------------
+
+The limit, the clamp and the re-arm add modes, so a reviewer that had no part in them was given the specification, the plan, P1 to P5, Q3 and Q4 and the changed netlists. It worked start-up, brown-outs at and just above the threshold, both line edges, the short and its release, a slow input ramp with ripple and the loop at 0.2 mA, on a copy of the circuits as they stood then (re-arm at about 1.1 V, a 0.15 pF filter, no dropout floor). The circuit changed after the review, so the last column gives the case on the present circuit and the run that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Case the reviewer showed
+     - Severity
+     - Fix
+     - Test or run, present circuit
+   * - G1
+     - Dips to 1.13 to 1.22 V at 0.2 and 1 mA rode through the 1.1 V re-arm and returned at 1.36 to 1.49 V.
+     - high
+     - Re-arm at about 1.25 V with 0.17 V of hysteresis; comparator output branch at four times the current, no filter capacitor, trunks interleaved and kept apart (failure notes).
+     - ``brownout_peak_light`` (2 µs dips to 1.2, 1.27 and 1.3 V at 0.2 and 1 mA, every corner): 1.317 V at worst (slow_cold, 1.27 V, 0.2 mA), 2.7 mV inside the limit. The 1.2 V dips restart cleanly (1.200 V).
+   * - G2
+     - The 1.3 V dip at 10 mA still returned at 1.327 V (slow_cold) and 1.324 V (slow corner at 105 °C).
+     - medium-high
+     - The dropout floor (XMFF).
+     - ``brownout_peak`` 1.299 V and ``brownout_peak_hot`` 1.290 V; both have left ``signoff/pending``.
+   * - G3
+     - The 1 Ω short released over 5 to 20 µs at 0.2 mA returned at 1.35 to 1.42 V.
+     - medium
+     - None yet. During a slow release the limit still sources its 23 to 39 mA as the output comes back, and the amplifier's wound-down gate and the booster take over only after the output has passed its level; the kick needs a faster rise.
+     - Open. ``make review-protection`` (``short`` with ``trel``, drawn core): 1.435 V at fast_hot with 5 µs, 1.349 V at slow_cold and 1.334 V at fast_hot with 20 µs, 1.327 V at tt with 20 µs. No row gates it.
+   * - G4
+     - A 25 Ω overload released over 1 µs returned at 1.32 to 1.35 V, and over 100 ns at 1.52 to 1.57 V (schematic).
+     - medium
+     - None yet; with 100 ns it is the fast load release of P5.
+     - Open. ``make review-protection`` (``short`` with ``rshort=25``, drawn core): 1.344 V at slow_cold and 1.321 V at fast_hot with 1 µs, 0.2 mA; 1.685 V at fast_hot and 1.542 V at tt with 100 ns, 0.2 mA; at 10 mA 1.327 V at worst (fast_hot, 100 ns). No row gates it.
+   * - G5
+     - The re-arm's hysteresis, too small at fast_hot, let a ramp from a 5 Ω, 100 nF source start several times.
+     - medium
+     - 0.17 V of hysteresis.
+     - The reviewer's ramp (0.95 to 1.6 V over 2 ms, ±20 mV at 20 kHz, 10 mA, 5 Ω and 100 nF), ``signoff sim`` on the drawn core outside CI: one start at every corner, first reaching 1.176 V at VIN 1.334 to 1.380 V.
+   * - G6
+     - The filter's comment gave a time the circuit did not have.
+     - minor
+     - The capacitor is gone; the comment says what sets the comparator's speed now.
+     - ``circuits/rolvo_ea.spice``.
+   * - G7
+     - ``line_rise_dip`` at ss, 105 °C, 1.6 V crossed its limit (1.073 V), outside the CI corners.
+     - medium
+     - None.
+     - Not re-run on the present circuit (``make crossings`` was not run after the protection). CI: 1.092 V at slow_cold, 0.2 mA.
+   * - G8
+     - ``loop`` at slow_cold, 0.2 mA, on the schematic: the AC operating point fell back to a transient one. The drawn core was fine.
+     - minor (schematic only)
+     - None.
+     - Schematic column of the README, ``signoff sim … --schematic``.
+   * - G9 to G17
+     - Held: start-up at 1 µs and 1 ms, deep dips to 0.4 and 1.0 V, both line edges, the short's release over 1 µs, overloads of 20 to 60 Ω without ringing, the loop (about 2° lower on the schematic), the idle current (+1.74 µA at tt), the re-arm on a clean ramp, the 2 µs glitch.
+     - none
+     - None.
+     - The rows above; the idle current is now 37.40 µA at tt, 2.23 µA above the 35.17 µA before the protection, within the 3 µA the plan allows.
+
+Two costs of the protection show in rows that it was meant to leave alone. The booster's output transistor (XMOG) leaks at rest, a few tens of nA by design where its park works, and at slow_cold and VIN 1.6 V its two-diode park runs out of headroom, so the leak follows VIN: ``psrr_dc`` at slow_cold reads 58.5 dB, where the same schematic with XMOG left out reads 65.9 dB (``signoff sim … psrr --schematic``); the worst of 30 mismatch samples reads 50.3 dB, against 45 dB. At fast_hot the parked booster adds a path from fb to the gate: the phase margin at 0.2 mA falls from 71.6 to 69.8° on the schematic (a copy with XMOG left out against the committed circuit, ``signoff sim … loop --schematic``) and reads 66.9° on the drawn core, against 45°. A stronger booster (2 µA tail, or the pair at twice the width) made the output cycle at no load (failure notes), so the booster was not made stronger to win the last millivolts of G1.
+
 Crossings
 ---------
 

@@ -18,8 +18,12 @@ from pathlib import Path
 from rolvo import kit, measure
 
 ROOT = Path(__file__).resolve().parent.parent
+# 250 us settles every corner and mismatch sample (150 us left 4 of 8 schematic
+# samples at slow_cold short of their operating point). Steps of up to 500 ns
+# rather than 100 ns gave the same figures in every loop, psrr and model run at
+# the three corners and in 8 schematic samples, for about a third less CPU.
 SETTLE = """.control
-tran 20n 250u 0 100n
+tran 100n 250u 0 500n
 wrnodev settled.ic
 .endc
 """
