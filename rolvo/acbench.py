@@ -21,12 +21,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # 250 us settles every corner and mismatch sample (150 us left 4 of 8 schematic
 # samples at slow_cold short of their operating point). Steps of up to 500 ns
 # rather than 100 ns gave the same figures in every loop, psrr and model run at
-# the three corners and in 8 schematic samples, for about a third less CPU.
+# the three corners, for about a third less CPU. In 3 of 30 mismatch samples of
+# the drawn core they stopped at the clamp's release with "timestep too
+# small", and such a settle runs once more in steps of up to 100 ns.
 SETTLE = """.control
 tran 100n 250u 0 500n
 wrnodev settled.ic
 .endc
 """
+SETTLE_FINE = SETTLE.replace("tran 100n 250u 0 500n", "tran 20n 250u 0 100n")
 INCLUDE = re.compile(r"^\s*\.inc\w*(?:\s+(.*?))?\s*$", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
@@ -247,7 +250,13 @@ def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dic
 
     ic_file = folder / "settled.ic"
     ic_file.unlink(missing_ok=True)
-    run_composed(title, header, netlist, circuit, SETTLE, folder, "settle")
+    try:
+        run_composed(title, header, netlist, circuit, SETTLE, folder, "settle")
+    except RuntimeError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        ic_file.unlink(missing_ok=True)
+        run_composed(title, header, netlist, circuit, SETTLE_FINE, folder, "settle_fine")
     if not ic_file.exists():
         raise BenchError("the settling run wrote no settled.ic")
 

@@ -951,10 +951,10 @@ class Datasheet:
             "- Load current of 0.2 to 10 mA, stable with 200 pF of MIM at the output",
             "- Input of 1.6 to 3.3 V, from −40 to 105 °C",
             "- Rz trim that follows an rppd error of −20 % to +23 %",
-            "- Start-up clamp, re-arm below about 1.1 V with hysteresis and a filter, and gate pull-up and "
+            "- Start-up clamp, re-arm below about 1.25 V with 0.17 V of hysteresis, and gate pull-up and "
             "pull-down for fast input steps",
             "- Current limit that follows the bias current, and an output clamp that bounds the return from "
-            "dropout, fast input steps and a cleared short",
+            "dropout, fast input steps and a short cleared within 1 µs",
         ]
 
     def pins(self) -> list[str]:

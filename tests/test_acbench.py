@@ -262,3 +262,43 @@ def test_main_without_run_folder(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert acbench.main(["loop"]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def fake_runs(first_error):
+    """A stand-in for run_composed: the first settle fails with first_error,
+    any later settle writes settled.ic, and every call is recorded."""
+    calls = []
+
+    def run(title, header, netlist, circuit, tail, folder, name):
+        calls.append((name, tail))
+        if name == "settle" and first_error:
+            raise RuntimeError(first_error)
+        if name.startswith("settle"):
+            (folder / "settled.ic").write_text(".ic v(vin) = 1.8\n")
+        return "op done"
+
+    return calls, run
+
+
+def test_settle_stopped_by_the_time_step_runs_again_finer(tmp_path, monkeypatch):
+    error = "ngspice failed in x:\ndoAnalyses: TRAN:  Timestep too small; time = 7.5e-05\ntran simulation(s) aborted"
+    calls, run = fake_runs(error)
+    monkeypatch.setattr(acbench, "run_composed", run)
+    acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _ in calls] == ["settle", "settle_fine", "small_signal"]
+    assert "tran 100n 250u 0 500n" in calls[0][1] and "tran 20n 250u 0 100n" in calls[1][1]
+
+
+def test_settle_fails_on_any_other_error(tmp_path, monkeypatch):
+    calls, run = fake_runs("ngspice failed in x:\nError: no such vector vout")
+    monkeypatch.setattr(acbench, "run_composed", run)
+    with pytest.raises(RuntimeError, match="no such vector"):
+        acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _ in calls] == ["settle"]
+
+
+def test_settle_in_one_go_runs_no_second_settle(tmp_path, monkeypatch):
+    calls, run = fake_runs(None)
+    monkeypatch.setattr(acbench, "run_composed", run)
+    acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _ in calls] == ["settle", "small_signal"]

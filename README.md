@@ -12,7 +12,7 @@ The amplifier also keeps the gate where the pass device needs it when the input 
 
 Two more blocks protect the output:
 
-- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: about 21 mA in a 1 Ω short at slow_cold and 39 mA at fast_hot, and the output keeps within 2 % up to 20 mA at slow_cold from a 1.6 V input.
+- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: 23.0 mA in a 1 Ω short at slow_cold and 38.5 mA at fast_hot, and the output keeps within 2 % up to 20.2 mA at slow_cold from a 1.6 V input (drawn core, CI run).
 - An output clamp (`rolvo_clamp`). An over-voltage booster on fb mirrors the pair's current above a small offset (about 1 % of the output) onto the gate, which bounds the return from dropout and from fast input edges without a comparator's chatter. A release kick, a 1 pF MIM from the output onto an NMOS held to ground through 0.54 MΩ, pulls the gate up when the output climbs by more than about half a volt within a few hundred nanoseconds, as it does when a limited short clears. A dropout floor, an NMOS follower from VIN with its gate on the output, keeps the gate from winding down further than one NMOS Vgs under the output in dropout, so the return from a brown-out starts near the gate's regulating level. In regulation all three carry leakage only, and none sits in the loop.
 
 ```
@@ -53,45 +53,62 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| Output error through the load step, tt | ≤ 12 mV | 1.97 mV | 2.88 mV | tt |
-| Output error through the load step | ≤ 24 mV | 2.56 mV | 2.88 mV | tt |
-| Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1949 V | 1.1955 V | tt, sample 6 |
-| Highest output after trim, the same | ≤ 1.212 V | 1.2049 V | 1.2042 V | fast_hot, sample 28 |
-| Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) | | 1.1923 to 1.2103 V | 1.1901 to 1.2123 V | tt |
-| Dropout at 10 mA (set by the 1.33 V re-arm, read on a 7 mV/µs ramp) | ≤ 300 mV | 153.5 mV | 129.3 mV | slow_cold, 105 °C |
-| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 192.0 mV | 153.1 mV | slow_cold, 105 °C |
-| Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 71.7° | 71.1° | fast_hot, 0.2 mA |
-| PSRR at DC, 1 mA | ≥ 45 dB | 65.9 dB | 65.9 dB | slow_cold |
+| Output error through the load step, tt | ≤ 12 mV | 2.54 mV | 2.56 mV | tt |
+| Output error through the load step | ≤ 24 mV | 2.76 mV | 2.77 mV | fast_hot |
+| Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1956 V | 1.1951 V | slow_cold sample 11 |
+| Highest output after trim, the same | ≤ 1.212 V | 1.2054 V | 1.2059 V | slow_cold sample 2 |
+| Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) | | 1.1892 to 1.2075 V | 1.1862 to 1.2111 V | slow_cold to fast_hot |
+| Dropout at 10 mA (the pass device with the dropout floor, read on a 7 mV/µs ramp) | ≤ 300 mV | 159.9 mV | 159.7 mV | slow_cold temp=-40 |
+| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 162.1 mV (53 of 60 runs finish) | 163.3 mV | slow_cold temp=-40 sample 6 |
+| Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 69.8° (17 of 18 runs finish) | 66.9° | fast_hot iload=0.2m |
+| PSRR at DC, 1 mA | ≥ 45 dB | 58.5 dB | 58.5 dB | slow_cold |
 | PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.1 dB | 23.0 dB | slow_cold |
-| Ground current, no load | ≤ 60 µA | 35.2 µA | 35.2 µA | tt |
-| Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 55.7 µs | 62.8 µs | slow_cold, 1 µs |
-| Highest output during start-up | ≤ 1.32 V | 1.202 V | 1.203 V | fast_hot, 1 ms |
-| Core current after the ramp | ≥ 10 µA | 17.8 µA | 17.8 µA | slow_cold, 1 µs |
-| Model phase margin against the transistors', 1 mA (model) | ≤ 5° | 0.37° | 0.33° | fast_hot |
-| Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.7 mV | 39.2 mV | fast_hot |
-| Trimmed yield, 1,000 model dies a corner (stretch, model) | ≥ 99 % | 100 % | 100 % | every corner |
-| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row, pending) | ≤ 1.32 V | 1.301 V | **1.343 V** | tt, 0.2 mA, rise 1 µs after a fall |
-| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.141 V | 1.108 V | slow_cold, 10 mA |
-| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.097 V | 1.108 V | slow_cold, 0.2 mA |
-| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.256 V | 1.213 V | slow_cold, 0.4 V, 10 µs, 1 mA |
-| Back in regulation after a brown-out (own row) | ≤ 100 µs | 52.8 µs | 49.6 µs | slow_cold, 1.0 V, 100 µs, 10 mA |
-| Output ripple, no load (own row) | ≤ 1 mV | < 1 µV | < 1 µV | every corner |
-| Ground current, no load, every corner (stretch) | ≤ 60 µA | 52.8 µA | 52.8 µA | fast_hot |
-| Trim switch resistance, VT 0, 8, 15 (own row) | ≤ 100 Ω | 52.9 Ω | 52.9 Ω | slow_cold |
-| Divider ratio against its code, VT 0, 1, 2, 4, 8, 15 (own row) | ≤ 0.5 step | 0.45 step | 0.45 step | fast_hot, VT 0 |
-| Trim switch resistance, RZ 0, 3, 7 (own row) | ≤ 100 Ω | 21.6 Ω | 21.6 Ω | slow_cold |
-| Rz against the replica, RZ 0, 1, 2, 4, 7 (own row) | ≤ 0.5 step | 0.24 step | 0.24 step | fast_hot, RZ 0 |
-| PSRR at DC, 30 samples (own row) | ≥ 45 dB | 64.8 dB | 64.9 dB | slow_cold |
-| PSRR at 100 kHz, 30 samples (own row) | ≥ 20 dB | 22.7 dB | 22.6 dB | slow_cold |
-| Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.4 µs | 75.5 µs | slow_cold |
-| Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.206 V | 1.208 V | slow_cold |
-| Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 17.0 µA | 16.9 µA | slow_cold |
+| Ground current, no load | ≤ 60 µA | 37.40 µA | 37.40 µA | tt |
+| Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 55.8 µs | 60.7 µs | slow_cold ramp=1u |
+| Highest output during start-up | ≤ 1.32 V | 1.2010 V | 1.2010 V | slow_cold ramp=1m |
+| Core current after the ramp | ≥ 10 µA | 19.2 µA | 19.1 µA | slow_cold ramp=1u |
+| Model phase margin against the transistors', 1 mA (model) | ≤ 5° | 0.86° | 1.65° | fast_hot |
+| Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.3 mV | 39.2 mV | slow_cold |
+| Trimmed yield, 1,000 model dies a corner (stretch, model) | ≥ 99 % | 100 % | 100 % | tt |
+| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row) | ≤ 1.32 V | 1.2658 V | 1.2854 V | tt iload=0.2m |
+| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.1399 V | 1.1075 V | slow_cold iload=10m |
+| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.0966 V | 1.0926 V | slow_cold iload=0.2m |
+| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.2808 V | 1.2994 V | slow_cold dip=1.3 hold=10u iload=1m |
+| Back in regulation after a brown-out (own row) | ≤ 100 µs | 53.2 µs | 50.6 µs | slow_cold dip=1.0 hold=100u iload=10m |
+| Highest output after 20 µs dips to 1.32, 1.34, 1.37 V, 10 mA (own row) | ≤ 1.32 V | 1.2686 V | 1.2842 V | slow_cold dip=1.34 hold=20u iload=10m tail=20u |
+| Highest output after 2 µs dips to 1.2, 1.27, 1.3 V, 0.2 and 1 mA (own row) | ≤ 1.32 V | 1.2795 V | 1.3173 V | slow_cold dip=1.27 hold=2u iload=0.2m |
+| Highest output after a brown-out, slow corner at 105 °C, 10 mA (own row) | ≤ 1.32 V | 1.2727 V | 1.2901 V | slow_cold dip=1.3 hold=20u iload=10m temp=105 |
+| Highest output after a 1.34 V dip, slow corner at 105 °C, 30 samples (own row) | ≤ 1.32 V | 1.2777 V | 1.2970 V | slow_cold dip=1.34 hold=20u iload=10m tail=20u temp=105 sample 24 |
+| Input current, output shorted through 1 Ω (own row) | ≤ 50 mA | 38.5 mA | 38.5 mA | fast_hot iload=10m |
+| Input current in the short, fast_hot, 30 samples (own row) | ≤ 50 mA | 43.1 mA | 41.3 mA | fast_hot iload=10m sample 24 |
+| First peak of the input current in the short (stretch) | ≤ 50 mA | 123 mA | 135 mA | slow_cold iload=10m |
+| Ripple of the input current in the short (own row) | ≤ 1 mA | 0.00010 mA | 0.00013 mA | tt iload=0.2m |
+| Highest output after the short is released over 1 µs (own row) | ≤ 1.32 V | 1.2016 V | 1.2016 V | slow_cold iload=0.2m |
+| Output current at a 2 % fall, VIN 1.6 V (own row) | ≥ 15 mA | 19.8 mA | 20.2 mA | slow_cold |
+| The same, slow corner at 105 °C (own row) | ≥ 15 mA | 29.2 mA | 29.7 mA | slow_cold temp=105 |
+| The same, slow_cold, 30 samples (own row) | ≥ 15 mA | 17.9 mA | 18.5 mA | slow_cold sample 14 |
+| Lowest output through a 2 µs dip of VIN to 1.3 V (own row) | ≥ 1.08 V | 1.1344 V | 1.1289 V | slow_cold iload=10m |
+| Highest output after that dip (own row) | ≤ 1.32 V | 1.2342 V | 1.2471 V | slow_cold iload=1m |
+| Restarts on a slow input ramp with ripple (own row) | 0 | 0 | 0 | tt |
+| Highest output, load 10 → 0.2 mA, 1 µs and 100 ns edges (stretch) | ≤ 1.32 V | 1.3507 V | 1.4119 V | slow_cold edge=100n |
+| Lowest output, load 0.2 → 10 mA, 1 µs and 100 ns edges (stretch) | ≥ 1.0 V | 0.8099 V | 0.7966 V | fast_hot edge=100n |
+| Output ripple, no load (own row) | ≤ 1 mV | 2.4e-05 mV | 6.8e-05 mV | slow_cold |
+| Ground current, no load, every corner (stretch) | ≤ 60 µA | 55.5 µA | 55.5 µA | fast_hot |
+| Trim switch resistance, VT 0, 8, 15 (own row) | ≤ 100 Ω | 52.9 Ω | 52.9 Ω | slow_cold vt=0 |
+| Divider ratio against its code, VT 0, 1, 2, 4, 8, 15 (own row) | ≤ 0.5 step | 0.45 step | 0.45 step | fast_hot vt=0 |
+| Trim switch resistance, RZ 0, 3, 7 (own row) | ≤ 100 Ω | 21.6 Ω | 21.6 Ω | slow_cold rz=3 |
+| Rz against the replica, RZ 0, 1, 2, 4, 7 (own row) | ≤ 0.5 step | 0.24 step | 0.24 step | fast_hot rz=0 |
+| PSRR at DC, 30 samples (own row) | ≥ 45 dB | 50.5 dB | 50.3 dB | slow_cold sample 21 |
+| PSRR at 100 kHz, 30 samples (own row) | ≥ 20 dB | 22.7 dB | 22.5 dB | slow_cold sample 14 |
+| Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.5 µs | 74.2 µs | slow_cold ramp=1u sample 30 |
+| Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.2051 V | 1.2094 V | slow_cold ramp=1u sample 5 |
+| Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 18.3 µA | 18.2 µA | slow_cold ramp=1m sample 6 |
 
-The schematic figures of the dropout rows come from `signoff sim signoff/rolvo.toml dropout --schematic` with the same circuits and the earlier deck, which ramped VIN from 3.3 V. With the present deck the schematic gives figures within 0.4 mV of those, but its nominal die at −40 °C stops with "timestep too small" at the re-arm (design failures). The model rows compare the model with the same run's transistors, and the yield comes from the model alone. The trimmed rows' worst dies sit at least 7.5 mV inside the ±1 % band; their residual at 27 °C reaches 4.2 mV where neighbouring VT codes lie 8.4 mV apart.
+The schematic column comes from `signoff sim signoff/rolvo.toml` of every bench with `--schematic` on these circuits; `loop`, `psrr`, `line_step`, `glitch` and `brownout` were run again after their decks last changed. On the schematic two kinds of run do not finish, and the column says so where it applies: the loop at slow_cold, 0.2 mA falls back to a transient operating point (fresh review of the protection, G8), and 7 of the 60 dropout mismatch runs stop with "timestep too small" at the re-arm (design failures). The drawn core finishes all of them. The model rows compare the model with the same run's transistors, and the yield comes from the model alone.
 
-The unity-gain frequency at 1 mA is 1.57 MHz at slow_cold, 1.90 MHz at tt and 2.33 MHz at fast_hot (extracted). The dropout rows measure the under-voltage re-arm: below VIN = 1.33 V the clamp shuts the pass device, while the pass device alone would hold 10 mA down to about 0.1 V of dropout. The comparator lags the bench's 7 mV/µs ramp by about 4 µs, so these figures read about 28 mV below DC. The bench powers the die up at 1.8 V and starts the ramp there, 0.45 V above the dropout point, and the 2 % fall is counted from the output at 1.8 V. Ramped from 3.3 V as before, the 62 figures read from 0.5 mV lower to 0.004 mV higher. On a ramp of 1 mV/µs (`signoff sim`, outside CI) the nominal die read 144.7 mV at −40 °C and 150.7 mV at 105 °C, extracted. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+The unity-gain frequency at 1 mA is 1.52 MHz at slow_cold, 2.21 MHz at tt and 2.99 MHz at fast_hot (extracted, `signoff sim … loop`). The dropout rows now measure the pass device, not the re-arm, which falls at about 1.25 V, below every dropout point. In dropout the amplifier pulls the gate down until the dropout floor holds it one NMOS Vgs under the output, so at 10 mA the figure is set by the pass device with its gate at that floor: about 160 mV at the slow corner, where the CI run before the floor was added, with the gate near ground, read about 100 mV. The bench powers the die up at 1.8 V and ramps VIN down at 7 mV/µs from there; the 2 % fall is counted from the output at 1.8 V. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
 
-What is not met stands in `signoff/pending`, which CI prints. It holds one row, the highest output on the rise that comes 1 µs after a 1 µs input fall: 1.343 V on the drawn core (1.301 V on the schematic). It has three recorded attempts in `doc/attempts/`. Every row, cell and fault of the specification is built.
+`signoff/pending`, which CI prints, is empty: every row of `signoff/rolvo.toml` is met on the drawn core, and every row, cell and fault of the specification is built. The two brown-out rows that stood there are met since the dropout floor was added; their attempts stay in `doc/attempts/`. Three stretch rows miss and are printed as such: the first 0.2 µs of the short (`limit_peak`, up to 135 mA while the limit takes over) and the load step with 100 ns edges (`load_edge_peak` and `load_edge_dip`, 1.41 V and 0.80 V). Two cases of the fresh review have no row and are not met (`make review-protection`, outside CI): a 1 Ω short released over 5 or 20 µs at 0.2 mA returns at up to 1.435 V, and a 25 Ω overload released over 1 µs at 0.2 mA at up to 1.344 V, over 100 ns at up to 1.685 V (G3, G4 in the design review).
 
 The planted faults are patches that the faults check of each configuration applies to a copy, and each must fail its item:
 
@@ -99,12 +116,51 @@ The planted faults are patches that the faults check of each configuration appli
 |---|---|---|---|
 | Start-up device of the bias tied off | `tests/faults/bias_start_cut.patch` | `bias_start` of `signoff/rolvo_core.toml` | the bias stays at zero current |
 | Bias group's guard ring drawn without ties | `tests/faults/nmos_ring_ties.patch` | the kit's DRC (LU.b), and `make rules` | 47.6 µm from a tie, against 20 µm |
-| One Cc device on a misspelled node | `tests/faults/cc_misspelled.patch` | `phase_margin` of `signoff/rolvo.toml` | 44.5° at fast_hot, 0.2 mA (71.1° without it); the model's phase margin at tt, 1 mA falls from 104.3° to 80.6° |
+| One Cc device on a misspelled node | `tests/faults/cc_misspelled.patch` | `phase_margin` of `signoff/rolvo.toml` | 44.5° at fast_hot, 0.2 mA (71.1° without it) when it was entered; in the last full run 39.96° (66.9° without it). The model's phase margin at tt, 1 mA fell from 104.3° to 80.6° when it was entered |
 
-The design review (`doc/design_review.rst`) records the cases that hold with thin margins:
+The design review (`doc/design_review.rst`) records the cases that hold with thin margins or cost margin elsewhere:
+- the 2 µs dip to 1.27 V at slow_cold, 0.2 mA returns at 1.317 V, 2.7 mV inside `brownout_peak_light`;
+- the booster's rest leakage lowers PSRR at DC at slow_cold from 65.9 to 58.5 dB and the phase margin at fast_hot, 0.2 mA from 71.6 to 69.8° (schematic; 66.9° on the drawn core), both still well inside their rows;
 - a load step that lands on a fast input edge;
 - line-step dips under mismatch;
 - after a dip to 0.4 V at tt and slow_cold, the drawn core's clamp lets go 1.4 to 3.8 µs after the return, not after its delay (the output stays at or below 1.213 V).
+
+## Simulation time in CI
+
+CI spends about 173 CPU-minutes in ngspice, against a budget of 180 (the landed CI before the protection spent about 154). The table is the sum of every ngspice process's CPU time, by bench, in a full run of `signoff run signoff/rolvo_core.toml` and `signoff run signoff/rolvo.toml` of these sources on this machine (8 runs at a time on 8 cores), read from `/proc` while they ran. In that run 3 of the 30 PSRR samples stopped in their settle and now settle a second time in finer steps, which adds about 1 CPU-minute to `psrr`.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| rolvo | `trim` (90 dies) | 90 | 33.9 |
+| rolvo | `brownout` | 98 | 33.3 |
+| rolvo | `dropout` | 62 | 21.8 |
+| rolvo | `short` | 36 | 12.0 |
+| rolvo | `startup` | 36 | 11.7 |
+| rolvo | `core_start` | 36 | 9.6 |
+| rolvo | `limit` | 34 | 9.0 |
+| rolvo | `psrr` | 33 | 6.9 |
+| rolvo | `line_step` | 6 | 5.8 |
+| rolvo | `load_edge` | 6 | 5.7 |
+| rolvo | `loop`, again in the planted fault `cc_misspelled` | 18 | 4.6 |
+| rolvo | `loop` | 18 | 4.1 |
+| rolvo | `model` | 3 | 3.2 |
+| rolvo | `rearm` | 3 | 3.0 |
+| rolvo | `load_step` | 3 | 1.8 |
+| rolvo | `glitch` | 6 | 1.8 |
+| rolvo | `iq` | 3 | 1.5 |
+| rolvo_core | `core_start`, and again in its planted fault | 12 | 2.1 |
+| rolvo | `trim_switches` | 36 | 0.1 |
+| | total | | 171.9 (about 173 with the second settles) |
+
+The new benches (`short`, `limit`, `glitch`, `rearm`, `load_edge` and the new brown-out rows, about 60 CPU-minutes) were paid for by making older ones cheaper, never by dropping a row or a gate:
+- `trim`: each die's check temperatures are reached by a DC sweep of temperature from the 27 °C power-up, not by a power-up at each, and that power-up ends at 120 µs: about 17 s of CPU a die instead of 31 s, with the same codes and figures on all 90 dies. All four supplies are still read, since the output is not monotonic in VIN.
+- `dropout`: the die powers up at 1.8 V instead of 3.3 V, so the 7 mV/µs ramp reaches the dropout point sooner: about 15 s a run instead of 25 s, every figure within 0.46 mV.
+- `brownout`: steps of up to 100 ns instead of 50 ns and a record 110 µs past the return instead of 150 µs, every figure within 0.5 mV; dips that are only ridden through (`brownout_peak_near`, `brownout_peak_mismatch`) end 20 µs after the return, about 12 % less for those runs.
+- `core_start`: steps of up to 500 ns on the 1 ms ramp, about half the CPU, every current within 0.1 nA.
+- `loop`, `psrr`, `model` and the planted fault: the settle before each small-signal run takes steps of up to 500 ns instead of 100 ns, about a third less, with the same figures; a settle that stops on the time step runs again at 100 ns.
+- `line_step` and `glitch`: steps of up to 50 ns instead of 20 ns, half the CPU for `line_step`, every figure within 0.4 mV.
+
+The brown-out rows are the largest item: each of the 98 runs powers the die up before its dip, because the bias has a zero-current state and the clamp a latch that a DC start cannot be trusted to leave.
 
 ## Production trim
 
@@ -133,7 +189,7 @@ The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA 
 
 ## Loop model
 
-`model/rolvo_loop.va` is a Verilog-A model of the loop, compiled by OpenVAF at run time. It has the error amplifier (gm1 with its tail current and offset, the mirror pole, output conductance to VIN and ground, gate capacitance, smooth swing limits between a gate floor and VIN), the line-step pull-up as a high-pass path from VIN, the under-voltage re-arm, Cc with Rz in series, the pass device as a smooth I(V) with Cgs and Cgd, the divider with its fb capacitance, and the load. The `model` bench (`rolvo/model.py`) fits its parameters at each corner from block simulations of the extracted core, the pass device and the divider at the 1 mA operating point, and at the trimmed RZ code. It then compares the model's phase margin at 1 mA with the transistors' (row model_agreement), and prints the model's dropout and PSRR beside the transistors' figures as records.
+`model/rolvo_loop.va` is a Verilog-A model of the loop, compiled by OpenVAF at run time. It has the error amplifier (gm1 with its tail current and offset, the mirror pole, output conductance to VIN and ground, gate capacitance, smooth swing limits between a gate floor and VIN), the line-step pull-up as a high-pass path from VIN, the under-voltage re-arm, Cc with Rz in series, the pass device as a smooth I(V) with Cgs and Cgd, the divider with its fb capacitance, and the load. The `model` bench (`rolvo/model.py`) fits its parameters at each corner from block simulations of the extracted core, the pass device and the divider at the 1 mA operating point, and at the trimmed RZ code. It then compares the model's phase margin at 1 mA with the transistors' (row model_agreement), and prints the model's dropout and PSRR beside the transistors' figures as records. The limit and the clamp are not modelled as blocks of their own: the fit lumps them into the amplifier it sees at the gate. The fitted tail current (0.70 mA at fast_hot to 1.43 mA at slow_cold, against the amplifier's 20 µA) comes from a sweep of the gate with fb held above VREF, where the booster sources current too; so the model's slewing is not the amplifier's, and only its small-signal loop is compared. The re-arm's DC sweep runs as a deck of its own, since crossing the re-arm's hysteresis makes ngspice step gmin.
 
 The `yield` bench (`rolvo/population.py`) draws 1,000 model dies per corner with a fixed seed and puts each through the tester's own code. A model die's output is (VREF + Vos)(1 + (0.152 + 0.006 code)(1 + e)) + d(T, VIN), with the amplifier's offset Vos, the divider's ratio error e, the replica and the drift d over supply and temperature drawn together from the mean and covariance of the 30 trimmed dies at that corner (`model/spreads.toml`, written by `python3 -m rolvo.population fit`). Its figure comes from this model, not from transistors. The model takes each VT step as exactly 0.5 %, while on transistors the steps vary with mismatch (5.6 and 8.4 mV from VT 6 to 7 and from 7 to 8 in tt, sample 6), so the model's residual after trim is at most 3 mV where the transistors' reaches 4.2 mV.
 
@@ -171,6 +227,7 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 | `make test` | runs the unit tests alone |
 | `make crossings` | outside CI: each block's short bench at the crossings of the corner ranges |
 | `make review-startup` | outside CI: start-up at fast_hot for input ramps of 1 to 10 µs |
+| `make review-protection` | outside CI: the short released over 5 and 20 µs, and a 25 Ω overload released over 1 µs and 100 ns |
 | `make rz-ends` | outside CI: the loop at RZ codes 0 and 7 at fast_hot and slow_cold, 0.2 mA |
 | `make spreads-check` | refits the yield population's spreads from the last full run's trimmed dies and compares them with `model/spreads.toml` (CI runs it) |
 | `make plots` | main curves in `doc/plots/` from the last full run of `signoff/rolvo.toml` |

@@ -282,3 +282,13 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: `make rules` failed LU.b in the NMOS limit group, with N+ 26.7 µm from a tie.
 - Cause: the 32 µm follower, drawn as one finger, stood in the middle of a row whose tall devices must sit at the ring's sides.
 - Fix: four fingers of 8 µm.
+
+## Small-signal settle cut too short
+- Symptom: with the settle before each small-signal run shortened from 250 to 150 µs, 4 of 8 schematic PSRR samples at slow_cold stopped on "Transient op finished successfully".
+- Cause: at 150 µs those samples had not settled, and their nodesets no longer led the operating point straight to regulation.
+- Fix: the settle keeps 250 µs.
+
+## Small-signal settle stopped by the time step
+- Symptom: with the settle taken in steps of up to 500 ns, 3 of the 30 PSRR samples at slow_cold stopped at about 75 µs with "timestep too small" (trouble with node vref) on the drawn core.
+- Cause: a long step ran into the clamp's release, where the gate and the release latch switch within nanoseconds, and the step control could not recover.
+- Fix: such a settle runs once more in steps of up to 100 ns, as the tester's power-up already does. All 30 samples then give the figures of the 100 ns settle, and all other runs keep the saving.
