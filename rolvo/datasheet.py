@@ -1258,7 +1258,10 @@ class Datasheet:
             covered = [row for row in self.config.rows if item.covers(self.names, row)]
             state = "; ".join(self.row_state(row) for row in covered) or "no row of this configuration"
             rows.append([f"`{item.key}`", item.reason, state])
-        lines += table(["Item", "Reason", "In this run"], rows)
+        if rows:
+            lines += table(["Item", "Reason", "In this run"], rows)
+        else:
+            lines += ["The pending list is empty."]
 
         missed = [row for row in self.config.rows if self.summaries[row.name].missed]
         if missed:

@@ -210,6 +210,19 @@ def test_every_pending_line_appears(case):
         assert f"| `{key}` | {reason.strip()} |" in section
 
 
+def test_empty_pending_list_is_said_in_words(case):
+    with (case / "run" / "spec" / "values.csv").open("a") as stream:
+        for corner in ("tt", "slow_cold", "fast_hot"):
+            stream.write(f"model_agreement,{corner},1.5,deg,configured\n")
+            for sample in (1, 2, 3):
+                stream.write(f"vout_trimmed_low,{corner} sample {sample},1.195,V,schematic\n")
+                stream.write(f"vout_trimmed_high,{corner} sample {sample},1.205,V,schematic\n")
+    (case / "pending").write_text("")
+    section = write(case).split("## Not met or not built")[1]
+    assert "The pending list is empty." in section
+    assert "| Item | Reason | In this run |" not in section
+
+
 def test_missed_rows_are_listed(case):
     edit_values(case, "switch_ohm,slow_cold,52.9", "switch_ohm,slow_cold,120.5")
     section = write(case).split("## Not met or not built")[1]

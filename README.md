@@ -127,30 +127,30 @@ The design review (`doc/design_review.rst`) records the cases that hold with thi
 
 ## Simulation time in CI
 
-CI spends about 173 CPU-minutes in ngspice, against a budget of 180 (the landed CI before the protection spent about 154). The table is the sum of every ngspice process's CPU time, by bench, in a full run of `signoff run signoff/rolvo_core.toml` and `signoff run signoff/rolvo.toml` of these sources on this machine (8 runs at a time on 8 cores), read from `/proc` while they ran. In that run 3 of the 30 PSRR samples stopped in their settle and now settle a second time in finer steps, which adds about 1 CPU-minute to `psrr`.
+CI spends 172 CPU-minutes in ngspice, against a budget of 180 (the landed CI before the protection spent about 154). The table is the sum of every ngspice process's CPU time, by bench, in the `.ci/run` of these sources on a clean clone on this machine (8 runs at a time on 8 cores), read from `/proc` while they ran. That run took 25 minutes in all.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| rolvo | `trim` (90 dies) | 90 | 33.9 |
-| rolvo | `brownout` | 98 | 33.3 |
-| rolvo | `dropout` | 62 | 21.8 |
-| rolvo | `short` | 36 | 12.0 |
-| rolvo | `startup` | 36 | 11.7 |
+| rolvo | `trim` (90 dies) | 90 | 35.8 |
+| rolvo | `brownout` | 98 | 32.9 |
+| rolvo | `dropout` | 62 | 22.6 |
+| rolvo | `short` | 36 | 11.9 |
+| rolvo | `startup` | 36 | 11.8 |
 | rolvo | `core_start` | 36 | 9.6 |
-| rolvo | `limit` | 34 | 9.0 |
-| rolvo | `psrr` | 33 | 6.9 |
-| rolvo | `line_step` | 6 | 5.8 |
-| rolvo | `load_edge` | 6 | 5.7 |
-| rolvo | `loop`, again in the planted fault `cc_misspelled` | 18 | 4.6 |
-| rolvo | `loop` | 18 | 4.1 |
-| rolvo | `model` | 3 | 3.2 |
-| rolvo | `rearm` | 3 | 3.0 |
-| rolvo | `load_step` | 3 | 1.8 |
+| rolvo | `limit` | 34 | 8.0 |
+| rolvo | `psrr` | 33 | 7.5 |
+| rolvo | `line_step` | 6 | 5.3 |
+| rolvo | `load_edge` | 6 | 5.3 |
+| rolvo | `loop`, again in the planted fault `cc_misspelled` | 18 | 4.3 |
+| rolvo | `loop` | 18 | 3.9 |
+| rolvo | `rearm` | 3 | 3.1 |
+| rolvo | `model` | 3 | 3.0 |
+| rolvo | `load_step` | 3 | 2.0 |
 | rolvo | `glitch` | 6 | 1.8 |
 | rolvo | `iq` | 3 | 1.5 |
 | rolvo_core | `core_start`, and again in its planted fault | 12 | 2.1 |
 | rolvo | `trim_switches` | 36 | 0.1 |
-| | total | | 171.9 (about 173 with the second settles) |
+| | total | | 172.3 |
 
 The new benches (`short`, `limit`, `glitch`, `rearm`, `load_edge` and the new brown-out rows, about 60 CPU-minutes) were paid for by making older ones cheaper, never by dropping a row or a gate:
 - `trim`: each die's check temperatures are reached by a DC sweep of temperature from the 27 °C power-up, not by a power-up at each, and that power-up ends at 120 µs: about 17 s of CPU a die instead of 31 s, with the same codes and figures on all 90 dies. All four supplies are still read, since the output is not monotonic in VIN.
