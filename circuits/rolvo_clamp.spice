@@ -46,10 +46,10 @@ XMKG gate kp vin vin sg13_hv_pmos w=8u l=0.5u
 * booster has lifted the gate back. XMFF, a follower from VIN with its gate on
 * the output, holds the pass gate no lower than one NMOS Vgs under the output
 * (0.40 V at slow_cold, 0.63 V at fast_hot with the output held at 1.2 V, in
-* the model's block runs). In
-* regulation the gate sits above the output and XMFF is off. 32 um: 16 to 64
-* um all took the return from a 20 us dip to 1.3 V at ss, 105 C, 10 mA from
-* 1.297 to 1.27 to 1.28 V on the schematic, and the drawn core's from 1.324 to
-* 1.293 V; the 10 mA dropout point still leaves about half the row's 300 mV.
+* the model's block runs). In regulation the gate sits above the output and
+* XMFF is off. 32 um: 16 to 64 um all took the return from a 20 us dip to 1.3 V
+* at ss, 105 C, 10 mA from 1.297 to 1.27 to 1.28 V on the schematic; on the
+* drawn core it fell from 1.324 to 1.290 V (CI run). The 10 mA dropout point
+* rises to about 160 mV, about half the row's 300 mV.
 XMFF vin vout gate vss sg13_hv_nmos w=32u l=1u ng=4
 .ends rolvo_clamp

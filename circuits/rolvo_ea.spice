@@ -96,9 +96,10 @@ XMUC clamp_n uvlo vss vss sg13_hv_nmos w=2u l=0.6u  ; clamps at once, ahead of r
 * 2 us dip to 1.2 V at slow_cold left uvlo half way up on the drawn core, and
 * the return, still riding through in dropout, overshot to 1.42 V. The
 * comparator's own slew into about 0.13 pF of wiring and gates is the filter
-* now: it sets uvlo within about 0.3 us of a dip 50 mV under the threshold.
-* Dips above the threshold are ridden through, and the booster bounds their
-* return.
+* now (on the schematic, still at 1:1 but without the capacitor, uvlo rose
+* within 0.4 us of a dip to 1.2 V at slow_cold). Dips above the threshold are
+* ridden through, and the booster bounds their return.
+
 * GATE CLAMP
 * Holds the pass gate at VIN until release; 10 um overpowers the 20 uA tail
 * and follows a 1 us VIN ramp into 20 pF of gate load.

@@ -7,7 +7,7 @@ The loop has two stages. An NMOS-input error amplifier with a PMOS mirror load d
 The amplifier also keeps the gate where the pass device needs it when the input moves:
 
 - A clamp holds the gate at VIN from power-up until a delay after the bias starts.
-- An under-voltage comparator re-arms the clamp whenever VIN falls below about 1.25 V (a tap of 12/15 of VIN against VREF), where 1.2 V at light load runs out of headroom, so a deep brown-out ends like a start-up. Once tripped the tap drops to 12/17, and it clears above about 1.43 V: 0.17 V of hysteresis, more than 10 mA through 10 Ω with 40 mV of ripple. It has no filter capacitor; its own slew into its wiring, about 0.3 µs for a dip 50 mV under the threshold, keeps shorter glitches from it. A dip that stays above the re-arm is ridden through in dropout.
+- An under-voltage comparator re-arms the clamp whenever VIN falls below about 1.25 V (a tap of 12/15 of VIN against VREF), where 1.2 V at light load runs out of headroom, so a deep brown-out ends like a start-up. Once tripped the tap drops to 12/17, and it clears above about 1.43 V: 0.17 V of hysteresis, more than 10 mA through 10 Ω with 40 mV of ripple. It has no filter capacitor; its own slew into its wiring keeps the shortest glitches from it (on the schematic, before its output branch was made four times stronger, it set within 0.4 µs of a dip to 1.2 V at slow_cold). A dip that stays above the re-arm is ridden through in dropout.
 - On a fast input rise a pull-up, and on a fast fall a pull-down, each fed by a MIM from VIN, move the gate with the input.
 
 Two more blocks protect the output:
@@ -47,7 +47,7 @@ Two more blocks protect the output:
 
 ## Results
 
-The core is drawn (`layout/rolvo_core.py`, 252.6 × 335.0 µm, 84,615 µm², 181 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every bench of `signoff/rolvo.toml` that holds the core simulates it from its Magic extraction (5.0 pF of wiring), with the pass device and the divider as schematics; `trim_switches` holds the comp network as a schematic of its own, which at DC differs from the capacitance-only extraction in nothing. The extracted column below is the CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources. The generated datasheet (`doc/datasheet.md`) gives every row with its corner, conditions and source.
+The core is drawn (`layout/rolvo_core.py`, 252.6 × 326.1 µm, 82,360 µm², 181 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every bench of `signoff/rolvo.toml` that holds the core simulates it from its Magic extraction (5.0 pF of wiring), with the pass device and the divider as schematics; `trim_switches` holds the comp network as a schematic of its own, which at DC differs from the capacitance-only extraction in nothing. The extracted column below is the CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources. The generated datasheet (`doc/datasheet.md`) gives every row with its corner, conditions and source.
 
 Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives). The benches run at mid codes (VT 8, RZ 3), except `loop` and `model`, which set the RZ code that the tester would set from the die's replica, and `trim`, which trims the die. The worst corner is given, and mismatch rows take 30 fixed-seed samples.
 
