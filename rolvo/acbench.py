@@ -30,6 +30,7 @@ wrnodev settled.ic
 .endc
 """
 SETTLE_FINE = SETTLE.replace("tran 100n 250u 0 500n", "tran 20n 250u 0 100n")
+TIMESTEP = "Timestep too small"
 INCLUDE = re.compile(r"^\s*\.inc\w*(?:\s+(.*?))?\s*$", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
@@ -243,20 +244,29 @@ def refuse_transient_op(log: str, what: str) -> None:
         raise BenchError(f"{what}: the operating point did not converge from the settled nodesets")
 
 
+def settle_with_retry(run, name: str, coarse: str, fine: str) -> str:
+    """run(name, coarse), and if ngspice stopped it on the time step,
+    run(name + "_fine", fine) in its place; returns the log of the run kept."""
+    try:
+        return run(name, coarse)
+    except RuntimeError as error:
+        if TIMESTEP not in str(error):
+            raise
+        return run(f"{name}_fine", fine)
+
+
 def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dict) -> None:
     deck_path = ROOT / "benches" / f"{bench}.sp"
     title, circuit, control = split_deck(deck_path.read_text())
     circuit = own_cells(set_params(circuit, params), deck_path.parent, netlist_cells(netlist))
 
     ic_file = folder / "settled.ic"
-    ic_file.unlink(missing_ok=True)
-    try:
-        run_composed(title, header, netlist, circuit, SETTLE, folder, "settle")
-    except RuntimeError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
+
+    def settle(name: str, control: str) -> str:
         ic_file.unlink(missing_ok=True)
-        run_composed(title, header, netlist, circuit, SETTLE_FINE, folder, "settle_fine")
+        return run_composed(title, header, netlist, circuit, control, folder, name)
+
+    settle_with_retry(settle, "settle", SETTLE, SETTLE_FINE)
     if not ic_file.exists():
         raise BenchError("the settling run wrote no settled.ic")
 

@@ -164,7 +164,6 @@ echo vout = $&last
 # near the clamp's release when steps could reach 500 ns. A power-up that stops
 # so is run again with steps of at most 100 ns, as the other benches take them.
 SETTLE_FINE = SETTLE.replace("tran 100n 120u 0 500n", "tran 50n 120u 0 100n")
-TIMESTEP = "Timestep too small"
 MEASURE = """.control
 op
 echo vout = $&v(vout)
@@ -256,12 +255,8 @@ class Die:
         ic = self.folder / "settled.ic"
         ic.unlink(missing_ok=True)
         self.nodesets.pop(temp, None)
-        try:
-            log = self.run(f"settle_{temp:g}", SETTLE, temp, params)
-        except RuntimeError as error:
-            if TIMESTEP not in str(error):
-                raise
-            log = self.run(f"settle_{temp:g}_fine", SETTLE_FINE, temp, params)
+        log = acbench.settle_with_retry(lambda name, control: self.run(name, control, temp, params),
+                                        f"settle_{temp:g}", SETTLE, SETTLE_FINE)
         sane(echoed(log, "vout")[0], f"after power-up at {temp:g} C")
         if not ic.exists():
             raise TesterError("the power-up run wrote no settled.ic")
