@@ -107,14 +107,14 @@ XMCL gate clamp_n vin vin sg13_hv_pmos w=10u l=0.5u
 
 * LINE-STEP PULL-UP
 * On a fast VIN rise the gate must follow VIN, but the amplifier slews it at only
-* I_tail/(Cc + Cgd). Cslew holds pslew while VIN rises, so XMPU sources 14x the
-* diode's current, about 14*Cslew*dVIN/dt (28 pF times the slope), into the gate.
-* 20x drove the gate ahead of VIN and the output down to 0.67 V at slow_cold; 10x
-* let it lag and the output reach 1.316 V. At rest it adds 14 x 25 nA, trimmed
-* out with the offset.
+* I_tail/(Cc + Cgd). Cslew holds pslew while VIN rises, so XMPU sources 12x the
+* diode's current, about 12*Cslew*dVIN/dt (24 pF times the slope), into the gate.
+* At rest it adds 12 x 25 nA, trimmed out with the offset.
+* When the edge ends, the charge that held the diode above its rest Vsg drains
+* through the diode, and XMPU copies it into the gate, which no longer needs it.
 XMSS pslew nbias vss vss sg13_hv_nmos w=0.5u l=4u    ; 1/80 unit, 25 nA
-XMSD pslew pslew vin vin sg13_hv_pmos w=1u l=1u
-XMPU gate pslew vin vin sg13_hv_pmos w=14u l=1u
+XMSD pslew pslew vin vin sg13_hv_pmos w=2u l=1u      ; 0.5 V over rest at 3.4 uA, ss, 105 C (0.62 V at 1 um)
+XMPU gate pslew vin vin sg13_hv_pmos w=24u l=1u ng=2 ; 24 pF against about 19 pF of Cc and Cgd
 XCSLEW pslew vss cap_cmim w=36u l=36u      ; 2 pF
 
 * After any fall pslew would stay above VIN and recover at 25 nA, about 100 us,
@@ -126,7 +126,7 @@ XCSLEW pslew vss cap_cmim w=36u l=36u      ; 2 pF
 * tracks falls up to 0.12 V/us. The restore is slow on purpose, since the
 * drawn core's pready lags by about 1 us and a stronger pull overshot pslew,
 * which the pull-up then copied into the gate.
-XMSM pready pslew vin vin sg13_hv_pmos w=4u l=1u    ; 100 nA at rest
+XMSM pready pslew vin vin sg13_hv_pmos w=8u l=1u    ; 4x XMSD, 100 nA at rest
 XMSB pready nbias vss vss sg13_hv_nmos w=1u l=4u     ; 1/40 unit, 50 nA
 XMSIP pgo pready vin vin sg13_hv_pmos w=0.5u l=1u
 XMSIN pgo pready vss vss sg13_hv_nmos w=0.5u l=1u
