@@ -292,3 +292,8 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: with the settle taken in steps of up to 500 ns, 3 of the 30 PSRR samples at slow_cold stopped at about 75 µs with "timestep too small" (trouble with node vref) on the drawn core.
 - Cause: a long step ran into the clamp's release, where the gate and the release latch switch within nanoseconds, and the step control could not recover.
 - Fix: such a settle runs once more in steps of up to 100 ns, as the tester's power-up already does. All 30 samples then give the figures of the 100 ns settle, and all other runs keep the saving.
+
+## Output dip after a fast input rise at the slow corner at 105 °C
+- Symptom: VIN from 1.6 to 3.3 V in 1 µs took VOUT to 1.067 V at ss, 105 °C, 1.6 V (wcs passives), 0.2 mA on the drawn core, and to 1.071 V on the schematic. The same core held 1.093 V at −40 °C.
+- Cause: to carry the edge's 3.4 µA, the 1 µm pull-up diode rose 0.62 V above its rest Vsg at 105 °C, against 0.47 V at −40 °C. When the edge ended, that charge on Cslew drained through the diode, and XMPU copied it into the gate: 30 µA 0.1 µs after the edge and 15 µA after 0.3 µs. With the output about 0.1 V low, the amplifier sank only about 20 µA net, so the gate went 42 mV past its regulating level and the output fell from 1.115 V at the end of the edge to 1.067 V. During the edge the 14 times pull-up (28 pF) already exceeded Cc and Cgd (about 19 pF) by about 15 µA. The hold node's restore stayed off throughout (pgo under 3 mV).
+- Fix: XMSD 2 µm, which leaves 0.50 V over rest, and XMSM 8 µm so that the restore's detector stays at four times the diode. The pull-up is 12 times (XMPU 24 µm). The case now holds 1.109 V at 0.2 mA and 1.118 V at 10 mA on the drawn core. In a copy of the extracted netlist, 12 times on the 1 µm diode gave 1.099 V, and the 2 µm diode at 14 times gave 1.076 V on the first rise.
