@@ -12,9 +12,9 @@ Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt={vt} rz={rz}
 * THE REGULATOR, OPENED AT FB
 * The leaf cells are wired as in rolvo, with the probe between the divider's
 * tap (fbd) and the amplifier's input (fb).
-Xcore vin 0 vref fb gate vout rz0 rz1 rz2 rrep vcg isense rolvo_core
-Xpass vin gate vout vcg isense rolvo_pass
-Xdiv vin 0 vout fbd vt0 vt1 vt2 vt3 rolvo_divider
+Xcore vin 0 vref fb gate vout rz0 rz1 rz2 rrep vcg isense fbrate fbsink sg rolvo_core
+Xpass vin 0 gate vout vcg isense sg rolvo_pass
+Xdiv vin 0 vout fbd vt0 vt1 vt2 vt3 fbrate fbsink rolvo_divider
 Vprobe fb fbd DC 0 AC 1
 Iprobe 0 fbd DC 0 AC 0
 

@@ -40,7 +40,7 @@ rdriverz1 driverz1 rz1 1k
 rdriverz2 driverz2 rz2 1k
 
 * BLOCKS
-xdivider vin 0 vout fb vt0 vt1 vt2 vt3 rolvo_divider
+xdivider vin 0 vout fb vt0 vt1 vt2 vt3 fbrate fbsink rolvo_divider
 xcomp vin 0 gate compout rz0 rz1 rz2 rrep rolvo_comp
 
 * Rz has no DC path through Cc, so the test current is drawn from the inner

@@ -27,19 +27,6 @@ XMOE2 ppark ppark epark vin sg13_hv_pmos w=1u l=1u
 XMOR ppark nbias vss vss sg13_hv_nmos w=1u l=4u      ; 1/40 unit, 50 nA
 XMOC vss ppark ovn vin sg13_hv_pmos w=4u l=1u
 
-* RELEASE KICK
-* When a short clears, the output climbs from near zero within 0.1 us while
-* the gate still sits where the limit held it. Ck couples that rise onto kick,
-* which turns XMK on once the output has risen about 0.6 V within the 0.27 us
-* of Ck against Rk, and XMKG pulls the gate up. Slower rises (start-up,
-* line and load steps) leave kick near ground.
-XCK vout kick cap_cmim w=26u l=26u                  ; 1 pF
-XRK1 kick krk vss rhigh w=0.5u l=100u              ; 0.27 MOhm a unit, 0.54 MOhm in all
-XRK2 krk vss vss rhigh w=0.5u l=100u
-XMK kp kick vss vss sg13_hv_nmos w=4u l=0.6u
-XMKL kp vss vin vin sg13_hv_pmos w=0.5u l=4u
-XMKG gate kp vin vin sg13_hv_pmos w=8u l=0.5u
-
 * DROPOUT FLOOR
 * In dropout the amplifier pulls the gate towards ground, far below the level
 * the load needs, and when VIN returns the output follows it up until the

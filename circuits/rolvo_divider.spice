@@ -1,4 +1,4 @@
-.subckt rolvo_divider vin vss vout fb vt0 vt1 vt2 vt3
+.subckt rolvo_divider vin vss vout fb vt0 vt1 vt2 vt3 fbrate fbsink
 
 * Every resistor is one rhigh unit, w 1 um, l 3.14 um, about 4.8 kOhm at
 * typical 27 C. Whole units in series and parallel set every ratio, so the
@@ -34,9 +34,11 @@ xrs2b tap1 tap2 vss rhigh w=1u l=3.14u
 xrs3 tap2 tap3 vss rhigh w=1u l=3.14u
 
 * FIXED TOP LEG, 15.2 kOhm
+* fbrate, 10.4 kOhm over fb, balances vref at VOUT 1.14 V, and fbsink, one
+* unit under fb, at 1.26 V; both follow the trim code. The output sink reads them.
 xrt1 tap3 top1 vss rhigh w=1u l=3.14u
-xrt2 top1 top2 vss rhigh w=1u l=3.14u
-xrt3 top2 top3 vss rhigh w=1u l=3.14u
+xrt2 top1 fbrate vss rhigh w=1u l=3.14u
+xrt3 fbrate top3 vss rhigh w=1u l=3.14u
 * 0.8 kOhm as six units in parallel
 xrt4a top3 fb vss rhigh w=1u l=3.14u
 xrt4b top3 fb vss rhigh w=1u l=3.14u
@@ -46,8 +48,8 @@ xrt4e top3 fb vss rhigh w=1u l=3.14u
 xrt4f top3 fb vss rhigh w=1u l=3.14u
 
 * BOTTOM LEG, 100 kOhm
-xrb1 fb bot1 vss rhigh w=1u l=3.14u
-xrb2 bot1 bot2 vss rhigh w=1u l=3.14u
+xrb1 fb fbsink vss rhigh w=1u l=3.14u
+xrb2 fbsink bot2 vss rhigh w=1u l=3.14u
 xrb3 bot2 bot3 vss rhigh w=1u l=3.14u
 xrb4 bot3 bot4 vss rhigh w=1u l=3.14u
 xrb5 bot4 bot5 vss rhigh w=1u l=3.14u

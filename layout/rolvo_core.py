@@ -36,8 +36,12 @@ GROUPS = [
          "xea.xmfl", "xea.xmfn", "xea.xmsb", "xea.xmsin", "xea.xmsr", "xea.xmsl", "xea.xmpsr", "xea.xmpdn"],
     ]),
     ("nlimit", "vss", [  # tall devices at the row's ends, within 20 um of the ring's sides (LU.b)
-        ["xlim.xmx1", "xlim.xmx2", "xclamp.xmff", "xlim.xmlb", "xlim.xmnd", "xlim.xmng", "xlim.xmrb", "xclamp.xmk", "xclamp.xmoa", "xclamp.xmob",
+        ["xlim.xmx1", "xlim.xmx2", "xclamp.xmff", "xlim.xmlb", "xlim.xmnd", "xlim.xmng", "xlim.xmrb", "xclamp.xmoa", "xclamp.xmob",
          "xclamp.xmot", "xclamp.xmor"],
+    ]),
+    ("nsink", "vss", [  # the level pair between dummies, the rate pair beside it
+        ["~xsink.xml1", "xsink.xml1", "xsink.xml2", "~xsink.xml1", "xsink.xmlt", "xsink.xmrb"],
+        ["~xsink.xma1", "xsink.xma1", "xsink.xma2", "~xsink.xma1", "xsink.xmxd", "xsink.xmxm"],
     ]),
     ("tail", "vss", [
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(1, 6)] + ["~xea.xmt1"],
@@ -59,6 +63,10 @@ GROUPS = [
          "xea.xmuh", "xcomp.xip0", "xcomp.xop0", "xcomp.xip1", "xcomp.xop1", "xcomp.xip2", "xcomp.xop2",
          "xea.xmfb", "xea.xmfd", "xea.xmfc"],
     ]),
+    ("psink", "vin", [
+        ["xsink.xmrp", "xsink.xmxb", "xsink.xmb1", "xsink.xmb2", "xsink.xmsgb", "xsink.xme2", "xsink.xme2m"],
+        ["xsink.xme1", "xsink.xme1m"],
+    ]),
     ("startup", "vin", [
         [f"xbias.xmu{k}" for k in range(1, 11)],
         [f"xbias.xmu{k}" for k in range(11, 21)],
@@ -68,18 +76,17 @@ GROUPS = [
         ["xcomp.xsw0", "xcomp.xsw1", "xcomp.xsw2"],
     ]),
     ("divider", "vss", [
-        ["~xea.xruv1", "xclamp.xrk1", "xclamp.xrk2"] + [f"xea.xruv{k}" for k in range(1, 18)] + ["~xea.xruv1"],
+        ["~xea.xruv1"] + [f"xea.xruv{k}" for k in range(1, 18)] + ["~xea.xruv1"],
     ]),
     ("plimit", "vin", [  # as nlimit, for LU.a
         ["xlim.xmlg", "xlim.xmld", "xlim.xmpa", "xlim.xmpb", "xclamp.xmod", "xclamp.xmog"],
-        ["xclamp.xmop", "xclamp.xmoq", "xclamp.xmoe1", "xclamp.xmoe2", "xclamp.xmoc", "xclamp.xmkl",
-         "xclamp.xmkg"],
+        ["xclamp.xmop", "xclamp.xmoq", "xclamp.xmoe1", "xclamp.xmoe2", "xclamp.xmoc"],
     ]),
 ]
 SIDE_GROUPS = {"divider", "plimit"}  # beside the small MIMs, not in the stack
 SIDE_TRIES = 200        # 0.1 um steps up for a side group's tracks
 MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall",
-        "xclamp.xck"]  # column, top first
+        "xsink.xcx"]  # column, top first
 
 # Trunks run left to right in this order, then the other ports, then the rest
 # by name; tracks stack the same way. It keeps the amplifier inputs (fb, vref)

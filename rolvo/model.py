@@ -29,6 +29,8 @@ UV_SWEEP = 0.002             # V
 UV_MIN_JUMP = 1e-6           # A, a clamp current that the sweep must show
 FLOOR_WINDOW = 0.05          # V, fitted below the floor's crossing
 PASS_VSG = (0.3, 1.5, 0.1)   # V, gate drive of the pass characteristic
+RATE_TAP = 105.6 / 100       # the divider's fbrate over fb, units of 1 kOhm
+SINK_TAP = 95.2 / 100        # fbsink over fb
 PASS_VSD_LOW = 0.5           # V, lowest drain voltage of the characteristic
 PASS_SWEEP = 0.01            # V
 PASS_MIN_CURRENT = 10e-6     # A, fitted from here up
@@ -569,10 +571,12 @@ Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt=8 rz={code}
 * The gate is held a fixed drive below VIN. A large RC passes VIN's DC to the
 * holding source but none of its AC, so a supply sweep keeps the drive while
 * every AC run sees the gate at AC ground.
-Xcore vin 0 vref cfb cgate cvout rz0 rz1 rz2 rrep cvcg cisense rolvo_core
+Xcore vin 0 vref cfb cgate cvout rz0 rz1 rz2 rrep cvcg cisense cfbrate cfbsink csg rolvo_core
 Vcvcg cvcg 0 0
 Vcisense cisense 0 0
 Vcfb cfb 0 DC {fb:.9g} AC 0
+Vcfbrate cfbrate 0 DC {fb * RATE_TAP:.9g} AC 0
+Vcfbsink cfbsink 0 DC {fb * SINK_TAP:.9g} AC 0
 Rtrack vin track 1
 Ctrack track 0 1e6
 Etrack held 0 track 0 1
@@ -581,7 +585,7 @@ Vcvout cvout 0 DC {vout:.9g} AC 0
 
 * PASS DEVICE
 * The sense finger's current goes to ground, as in the regulator.
-Xpass pvin pgate pvout pvcg pisense rolvo_pass
+Xpass pvin 0 pgate pvout pvcg pisense csg rolvo_pass
 Ipvcg pvcg 0 0.25u
 Vpisense pisense 0 0
 Vpvin pvin 0 DC {{vdd}} AC 0
@@ -589,7 +593,7 @@ Vpgate pgate 0 DC {gate:.9g} AC 0
 Vpvout pvout 0 DC {vout:.9g} AC 0
 
 * DIVIDER, TAP OPEN
-Xdiv vin 0 dvout dfb vt0 vt1 vt2 vt3 rolvo_divider
+Xdiv vin 0 dvout dfb vt0 vt1 vt2 vt3 dfbrate dfbsink rolvo_divider
 Vdvout dvout 0 DC {vout:.9g} AC 0
 
 * LOAD
@@ -642,7 +646,7 @@ def pass_deck(vdd: float) -> tuple[str, str]:
     blocks deck would solve the core at every point."""
     gates = pass_gates(vdd)
     circuit = f"""
-Xpass pvin pgate pvout pvcg pisense rolvo_pass
+Xpass pvin 0 pgate pvout pvcg pisense csg rolvo_pass
 Ipvcg pvcg 0 0.25u
 Vpisense pisense 0 0
 Vpvin pvin 0 DC {{vdd}}

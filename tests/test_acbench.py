@@ -183,7 +183,7 @@ def test_bench_composed_with_netlist():
 # PROJECT BENCHES
 
 PROJECT_NETLIST = CASES / "project_netlist.spice"
-CELLS = {"rolvo_bias", "rolvo_ea", "rolvo_comp", "rolvo_limit", "rolvo_clamp", "rolvo_core", "rolvo_pass",
+CELLS = {"rolvo_bias", "rolvo_ea", "rolvo_comp", "rolvo_limit", "rolvo_clamp", "rolvo_sink", "rolvo_core", "rolvo_pass",
          "rolvo_divider"}
 FIXTURE = {"load_200p", "code_pin", "code_pins", "reference"}
 
