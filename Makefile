@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review-startup review-protection crossings rz-ends spreads-check plots clean
+.PHONY: all gmid test signoff check review-startup crossings rz-ends spreads-check plots clean
 
 # MAIN JOB: the typical load step and its table, on the drawn core
 all: layout
@@ -37,17 +37,6 @@ review-startup: $(VENV)/done
 	  signoff sim signoff/rolvo.toml startup --corner fast_hot --at ramp=$$ramp || exit 1; \
 	done
 
-# Outside CI: the short released over 5 and 20 us at 0.2 mA, and a 25 Ohm
-# overload released over 1 us and 100 ns (fresh review of the protection, G3, G4)
-# Both runs go ahead and print; the target fails if either misses a row.
-review-protection: $(VENV)/done
-	@status=0; \
-	signoff sim signoff/rolvo.toml short --at iload=0.2m --at trel=5u,20u --samples 0 \
-	  --out build/review_release || status=1; \
-	signoff sim signoff/rolvo.toml short --at rshort=25 --at trel=1u,100n --at iload=0.2m,10m --samples 0 \
-	  --out build/review_overload || status=1; \
-	exit $$status
-
 # Outside CI: each block's shortest bench at the crossings of the corner ranges.
 # The configuration is written into build/, where CI never runs it.
 CROSSINGS := slow_cold,ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_low
@@ -59,7 +48,7 @@ crossings: $(VENV)/done
 	  '[[corner]]' 'name = "ff_hot_wcs"' 'process = "ff"' 'vdd = 3.3' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
 	  '[[corner]]' 'name = "ss_hot_low"' 'process = "ss"' 'vdd = 1.6' 'temp = 105' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
 	  > build/crossings.toml
-	signoff sim build/crossings.toml core_start trim_switches loop iq line_step brownout dropout \
+	signoff sim build/crossings.toml core_start trim_switches loop iq line_step brownout dropout short limit glitch \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 	cat build/crossings/spec/table.md
 
