@@ -297,3 +297,28 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: VIN from 1.6 to 3.3 V in 1 µs took VOUT to 1.067 V at ss, 105 °C, 1.6 V (wcs passives), 0.2 mA on the drawn core, and to 1.071 V on the schematic. The same core held 1.093 V at −40 °C.
 - Cause: to carry the edge's 3.4 µA, the 1 µm pull-up diode rose 0.62 V above its rest Vsg at 105 °C, against 0.47 V at −40 °C. When the edge ended, that charge on Cslew drained through the diode, and XMPU copied it into the gate: 30 µA 0.1 µs after the edge and 15 µA after 0.3 µs. With the output about 0.1 V low, the amplifier sank only about 20 µA net, so the gate went 42 mV past its regulating level and the output fell from 1.115 V at the end of the edge to 1.067 V. During the edge the 14 times pull-up (28 pF) already exceeded Cc and Cgd (about 19 pF) by about 15 µA. The hold node's restore stayed off throughout (pgo under 3 mV).
 - Fix: XMSD 2 µm, which leaves 0.50 V over rest, and XMSM 8 µm so that the restore's detector stays at four times the diode. The pull-up is 12 times (XMPU 24 µm). The case now holds 1.109 V at 0.2 mA and 1.118 V at 10 mA on the drawn core. In a copy of the extracted netlist, 12 times on the 1 µm diode gave 1.099 V, and the 2 µm diode at 14 times gave 1.076 V on the first rise.
+
+## Output sink behind a high-gain level detector
+- Symptom: a 1 Ω short released over 5 µs at fast_hot, 0.2 mA made the output swing between 0 and 1.45 V every 200 ns for several microseconds (first sink, schematic, exploration decks under `build/`).
+- Cause: the detector was a pair into a parked high-impedance node, followed by 4,000 times of current gain, so the sink went from nothing to its full 50 to 300 mA within 10 mV of its level. With the 200 pF load as the loop's other integrator and 10 to 20 ns in the chain, the sink over-corrected on every pass: 30 mA for 10 ns moves the output by 1.5 V. Stability needs the sink's gain times its delay to stay near the load capacitance, about 0.1 S for a few ns.
+- Fix: the level path keeps a small gain (about 50 µA at 1.32 V), and a rate path, which sees the edge through a capacitor and needs no slewing node, does the fast work.
+
+## Release kick against the release's dip
+- Symptom: with the sink in and the kick kept, the lowest output after a 1 Ω short released over 1 µs was 0.68 V at fast_hot, 10 mA, and 0.75 V at tt, 0.2 mA; over 5 µs, 0.88 V at slow_cold (schematic).
+- Cause: the kick pulls the gate to VIN as soon as the output climbs fast, which is while it still recovers from the short, so the pass device turns off below the load.
+- Fix: the kick is gone. The rate path of the sink bounds the same release at 1.23 V at fast_hot, 0.2 mA (drawn core), where the kick held 1.20 V, and the 10 mA dip rises to 0.90 V.
+
+## Rate path leaking into the sink during a recovery
+- Symptom: with the rate path's pair on fbsink at 40 µm and 2 pF into a 2 µm diode mirrored 20 times, a release over 1 µs at fast_hot, 10 mA dipped to 0.89 V, and the sink stayed at several mA while the output climbed from 0.95 to 1.15 V.
+- Cause: a recovery from a short rises at 15 to 65 mV/ns, which put up to 2.6 mA into the pair's tail. The vref side could not carry it at a gate drive of 1 V, the tail node fell towards ground, and the fbsink side, 0.2 V lower, took up to a quarter of it. After the edge the diode's own node held the current for 100 ns and more.
+- Fix: a 10 times mirror from a 4 µm diode at 50 nA, a pair on fbrate, and a bleed of 1.5 µA before the sink gate's mirror. Larger rate gains bound the 1 µs release lower but ring after it (see the attempts on `release_dip`).
+
+## Rate input that needed half a volt to start
+- Symptom: a 1 Ω short released over 5 µs at tt, 0.2 mA passed 1.366 V while the same sink held 1.28 V at fast_hot (schematic).
+- Cause: the rate input's diode was 2 µm at 6 nA. To carry the edge's 8 µA it had to rise about 0.5 V, and until then its node followed the output through the capacitor, so the sink started only once the output had passed 1.3 V.
+- Fix: a 4 µm diode held at 50 nA.
+
+## Sink on at the regulating level
+- Symptom: in a DC sweep of the output the sink drew 6 µA at 1.21 V at tt and 14 µA at fast_hot, with the level path's threshold at 1.26 V.
+- Cause: the rate input's rest current, 10 times 50 nA into the pair's tail, steers to the sink's side above 1.14 V, and it was larger than the bleed in front of the mirror, so part of it reached the sink's gate at rest.
+- Fix: the rate path's bleed is 1.5 µA, three times its rest current, and the level path has a mirror and a bleed of its own. The sink now draws 0.2 to 0.3 µA up to 1.26 V at every corner.
