@@ -39,10 +39,6 @@ GROUPS = [
         ["xlim.xmx1", "xlim.xmx2", "xclamp.xmff", "xlim.xmlb", "xlim.xmnd", "xlim.xmng", "xlim.xmrb", "xclamp.xmoa", "xclamp.xmob",
          "xclamp.xmot", "xclamp.xmor"],
     ]),
-    ("nsink", "vss", [  # the level pair between dummies, the rate pair beside it
-        ["~xsink.xml1", "xsink.xml1", "xsink.xml2", "~xsink.xml1", "xsink.xmlt", "xsink.xmrb"],
-        ["~xsink.xma1", "xsink.xma1", "xsink.xma2", "~xsink.xma1", "xsink.xmxd", "xsink.xmxm"],
-    ]),
     ("tail", "vss", [
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(1, 6)] + ["~xea.xmt1"],
         ["~xea.xmt1"] + [f"xea.xmt{k}" for k in range(6, 11)] + ["~xea.xmt1"],
@@ -63,10 +59,6 @@ GROUPS = [
          "xea.xmuh", "xcomp.xip0", "xcomp.xop0", "xcomp.xip1", "xcomp.xop1", "xcomp.xip2", "xcomp.xop2",
          "xea.xmfb", "xea.xmfd", "xea.xmfc"],
     ]),
-    ("psink", "vin", [
-        ["xsink.xmrp", "xsink.xmxb", "xsink.xmb1", "xsink.xmb2", "xsink.xmsgb", "xsink.xme2", "xsink.xme2m"],
-        ["xsink.xme1", "xsink.xme1m"],
-    ]),
     ("startup", "vin", [
         [f"xbias.xmu{k}" for k in range(1, 11)],
         [f"xbias.xmu{k}" for k in range(11, 21)],
@@ -74,6 +66,14 @@ GROUPS = [
     ]),
     ("switch", "vout", [
         ["xcomp.xsw0", "xcomp.xsw1", "xcomp.xsw2"],
+    ]),
+    ("nsink", "vss", [  # the level pair between dummies, the rate pair beside it
+        ["~xsink.xml1", "xsink.xml1", "xsink.xml2", "~xsink.xml1", "xsink.xmlt", "xsink.xmrb"],
+        ["~xsink.xma1", "xsink.xma1", "xsink.xma2", "~xsink.xma1", "xsink.xmxd", "xsink.xmxm"],
+    ]),
+    ("psink", "vin", [
+        ["xsink.xmrp", "xsink.xmxb", "xsink.xmb1", "xsink.xmb2", "xsink.xmsgb", "xsink.xme2", "xsink.xme2m"],
+        ["xsink.xme1", "xsink.xme1m"],
     ]),
     ("divider", "vss", [
         ["~xea.xruv1"] + [f"xea.xruv{k}" for k in range(1, 18)] + ["~xea.xruv1"],
@@ -85,8 +85,8 @@ GROUPS = [
 ]
 SIDE_GROUPS = {"divider", "plimit"}  # beside the small MIMs, not in the stack
 SIDE_TRIES = 200        # 0.1 um steps up for a side group's tracks
-MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall",
-        "xsink.xcx"]  # column, top first
+MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xsink.xcx", "xea.xcfall",
+        "xea.xcvbfall"]  # column, top first
 
 # Trunks run left to right in this order, then the other ports, then the rest
 # by name; tracks stack the same way. It keeps the amplifier inputs (fb, vref)
