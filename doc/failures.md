@@ -292,3 +292,28 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: with the settle taken in steps of up to 500 ns, 3 of the 30 PSRR samples at slow_cold stopped at about 75 µs with "timestep too small" (trouble with node vref) on the drawn core.
 - Cause: a long step ran into the clamp's release, where the gate and the release latch switch within nanoseconds, and the step control could not recover.
 - Fix: such a settle runs once more in steps of up to 100 ns, as the tester's power-up already does. All 30 samples then give the figures of the 100 ns settle, and all other runs keep the saving.
+
+## DC start from nodesets on the bistable parts alone
+- Symptom: a transient deck started from a DC operating point with nodesets on the bias, the clamp's release latch and the re-arm only ended in ngspice's transient fallback with the gate at VIN and VOUT near 0 V, after about 20 s of CPU at tt on the drawn core. Nodesets on the output, gate and fb as well did not help.
+- Cause: Newton steps from so few nodesets run to NaN in the start-up stack and the loop, since every other node starts at 0 V. Gmin stepping then stalls near 1 nS and source stepping stops at VIN 1.40 V (tt, the re-arm's rising threshold) or 0.69 V (slow_cold, the bias start-up): both cross a fold. With nodesets on every node of a settled power-up the operating point converges at once, but those include unnamed nets of the extraction.
+- Fix: `benches/regulating.inc` adds holds beside the nodesets, currents that keep the latch at VIN, the re-arm output under 0.25 V and the bias above 0.35 V for the first nanosecond. Source stepping then reaches the regulating state at the three corners on both netlists, where none of the holds carries current. Gmin stepping is left out, since it still stalls.
+
+## Holds scaled down by source stepping
+- Symptom: with the holds driven from a voltage source `PWL(0 1 1n 0)`, source stepping at tt, VIN 1.6 V, 10 mA succeeded only when the Newton steps had run first, and a fixed ladder of 10 to 30 source steps failed.
+- Cause: source stepping scales every independent source, the hold's among them, so the holds were weakest where the folds lie.
+- Fix: the hold is a B source of time, which stepping leaves at full strength.
+
+## Transient fallback landing in regulation
+- Symptom: with most inner nets nodeset and Newton steps alone allowed, ngspice's transient fallback gave VOUT 1.19932 V against 1.19936 V from a DC operating point, so an output check alone would have passed it.
+- Cause: the fallback integrates 10 µs from the nodeset values and leaves whatever has not settled by then.
+- Fix: each DC-started deck runs `optran 1 0 1 10n 2u 1u`, so that a fallback starts from zero and ramps the sources over 1 µs, and a tracer (1 V through 1 GΩ into 1 mF) reads 1 V only after a DC operating point.
+
+## Nodesets on inner nets of the extracted core
+- Symptom: a nodeset on `v(xdut.xcore.xea.rel)` was ignored on the drawn core ("Nodeset on non-existent node").
+- Cause: signoff renames a probe `xdut.x1.n` to `xdut.x1_n` only where `xdut` is an instance of the extracted cell at the top of the deck. The decks place `rolvo` at the top, so the core's nets stay `xdut.xcore.xea.rel` on the schematic and `xdut.xcore.xea_rel` in the extraction.
+- Fix: the nodesets and holds are written under both names; the hold on the name that a netlist lacks makes it a node of its own, which carries nothing. The DC start's check reads only names common to both (VOUT, the gate, nbias, the tracer).
+
+## Brace expression after a minus in a B source
+- Symptom: the dropout bench read 336 mV at tt against 137 mV before.
+- Cause: `time - {t0 - 40u}` in the sink's B expression became `time - t0 - 40u`, so the 10 mA sink came on 80 µs late.
+- Fix: the sink's start is a parameter of its own, `{tsink}`.
