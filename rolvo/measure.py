@@ -31,6 +31,7 @@ SHORT_ON = 0.5  # S, the short has begun
 SHORT_HELD = 0.999  # S, the short is fully on
 SHORT_OFF = 1e-6  # S, zero but for rounding at the breakpoint
 SHORT_WINDOW = 5 * US  # the shortest plateau, and the ripple window before the release
+RELEASE_WINDOW = 20 * US  # after the release ends, for the lowest output
 LIMIT_LEAD = 2 * US  # the reference before the load ramp
 LIMIT_FALL = 0.98
 RESTART_LEVEL = 1.0  # V
@@ -402,11 +403,16 @@ def short(
         raise MeasureError(f"ivin peaks at {1e3 * peak:.3g} mA in the short, sign is wrong")
     settled = window_mean(time, ivin, time[release] - SHORT_WINDOW, time[release])
     ripple = window_span(time, ivin, time[release] - SHORT_WINDOW, time[release])
+    if time[-1] < released + RELEASE_WINDOW:
+        after_us = (time[-1] - released) / US
+        raise MeasureError(f"the record ends {after_us:.3g} us after the release, 20 us needed")
+    _, after = window(time, vout, released, released + RELEASE_WINDOW)
     return {
         "ilimit_ma": 1e3 * settled,
         "ipeak_ma": 1e3 * peak,
         "ilimit_ripple_ma": 1e3 * ripple,
         "vout_peak": float(vout[release:].max()),
+        "vout_dip": float(after.min()),
         "t_reg_us": max(0.0, regulation_entry(time, vout) - released) / US,
     }
 

@@ -544,14 +544,18 @@ SHORT_KNOTS = [(0, 0), (10, 0), (10.01, 1), (30, 1), (31, 0), (60, 0)]
 SHORT_NAMES = ["time", "vin", "vout", "ivin", "gshort"]
 
 
-def short_record(peaks_ma=(40, 30), vout_peaks=(1.3, 1.22), gshort_knots=SHORT_KNOTS):
+def short_record(peaks_ma=(40, 30), vout_peaks=(1.3, 1.22), gshort_knots=SHORT_KNOTS,
+                 dips=(1.19, 1.18), end_us=60):
     """A short from 10 to 30 us, released by 31 us (where np.interp leaves
     gshort a few 1e-15 S above zero, as ngspice can at a breakpoint). ivin
     sits at 25 mA in the short with peaks at 14 and 20 us and a 1 mA sine
     from 24 us; outside the short it spikes to 45 mA at 5 us and 50 mA at
-    31.5 us. vout collapses in the short, peaks at 33 and 45 us and sits at
-    1.2 V between and after; a 1.35 V spike at 5 us comes before the short."""
-    time = np.linspace(0, 60 * US, 6001)
+    31.5 us. vout collapses in the short and is back at 1.2 V by 30.9 us. It
+    peaks at 33 and 45 us and dips to dips at 40 and 47 us, 9 and 16 us after
+    the release ends; a 1.35 V spike at 5 us comes before the short and a
+    dip to 1.177 V at 55 us, 24 us after the release, comes after the window.
+    The default dips stay within 2 % of 1.200 V."""
+    time = np.linspace(0, end_us * US, 100 * end_us + 1)
     gshort = pwl(time, gshort_knots)
     ivin = 1e-3 * pwl(time, [(0, 10), (10, 10), (10.5, 25), (30, 25), (31, 10), (60, 10)])
     ivin += 1e-3 * (triangle(time, 5, 35) + triangle(time, 31.5, 35))
@@ -559,9 +563,11 @@ def short_record(peaks_ma=(40, 30), vout_peaks=(1.3, 1.22), gshort_knots=SHORT_K
     ringing = (time > 24 * US) & (time < 30 * US)
     ivin += 1e-3 * np.where(ringing, np.sin(2 * np.pi * (time - 24 * US) / US), 0.0)
     first, second = vout_peaks
-    vout = pwl(time, [(0, 1.2), (10, 1.2), (10.5, 0.05), (30, 0.05), (33, first), (37, 1.2),
-                      (44, 1.2), (45, second), (46, 1.2), (60, 1.2)])
+    vout = pwl(time, [(0, 1.2), (10, 1.2), (10.5, 0.05), (30, 0.05), (30.9, 1.2), (33, first),
+                      (37, 1.2), (44, 1.2), (45, second), (46, 1.2), (60, 1.2)])
     vout += triangle(time, 5, 0.15)
+    vout -= triangle(time, 40, 1.2 - dips[0]) + triangle(time, 47, 1.2 - dips[1])
+    vout -= triangle(time, 55, 0.023)
     return time, np.full_like(time, 1.8), vout, ivin, gshort
 
 
@@ -585,8 +591,46 @@ def test_short_command_line(tmp_path, capsys):
     values = run_bench(tmp_path, capsys, "short", SHORT_NAMES, *short_record())
     # 1.224 V is crossed at 36.04 us, down from 1.3 V at 33 us to 1.2 V at 37 us
     expected = {"ilimit_ma": 25.0, "ipeak_ma": 40.0, "ilimit_ripple_ma": 2.0, "vout_peak": 1.3,
-                "t_reg_us": 5.04}
+                "vout_dip": 1.18, "t_reg_us": 5.04}
     assert values == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("dips, lowest", [((1.19, 1.18), 1.18), ((1.18, 1.19), 1.18), ((1.05, 1.1), 1.05)])
+def test_short_release_dip(dips, lowest):
+    # The collapse before 30.9 us lies before the release ends at 31 us, the
+    # 1.177 V dip at 55 us lies past 20 us after it, and the one at 47 us
+    # past 10 us after it.
+    time, _, vout, ivin, gshort = short_record(dips=dips)
+    assert measure.short(time, vout, ivin, gshort)["vout_dip"] == pytest.approx(lowest, abs=1e-6)
+
+
+def test_short_release_dip_window_edges():
+    # No dip inside the window: the lowest output is 1.2 V, where the release
+    # ends (1.2 V from 30.9 us) and 20 us later.
+    time, _, vout, ivin, gshort = short_record(dips=(1.2, 1.2))
+    assert measure.short(time, vout, ivin, gshort)["vout_dip"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_short_record_too_short_after_release():
+    time, _, vout, ivin, gshort = short_record(end_us=50)
+    with pytest.raises(MeasureError, match="20 us needed"):
+        measure.short(time, vout, ivin, gshort)
+
+
+def test_short_command_line_missing_vout(tmp_path, capsys):
+    time, vin, _, ivin, gshort = short_record()
+    write_dat(tmp_path, "short", ["time", "vin", "ivin", "gshort"], time, vin, ivin, gshort)
+    assert measure.main(["short", "--dir", str(tmp_path)]) == 1
+    assert "missing column vout" in capsys.readouterr().err
+
+
+def test_short_command_line_garbled(tmp_path, capsys):
+    path = write_dat(tmp_path, "short", SHORT_NAMES, *short_record())
+    lines = path.read_text().splitlines()
+    lines[2000] = lines[2000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["short", "--dir", str(tmp_path)]) == 1
+    assert "not a number" in capsys.readouterr().err
 
 
 def test_short_regulated_throughout():
