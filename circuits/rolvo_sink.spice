@@ -22,7 +22,7 @@ XMRP pbias pbias vin vin sg13_hv_pmos w=1u l=1u
 XCX vout rate cap_cmim w=36u l=36u                    ; 2 pF
 XMXD rate rate vss vss sg13_hv_nmos w=4u l=1u
 XMXB rate pbias vin vin sg13_hv_pmos w=1u l=1u          ; 50 nA
-XMXM ratetail rate vss vss sg13_hv_nmos w=40u l=1u ng=4 ; 10 x the diode
+XMXM ratetail rate vss vss sg13_hv_nmos w=60u l=1u ng=6 ; 15 x the diode
 
 * RATE STEERING
 * Under fbrate's balance the edge goes to vin, so a recovery from a short is
@@ -31,7 +31,7 @@ XMA1 ratedrive fbrate ratetail vss sg13_hv_nmos w=40u l=1u ng=4
 XMA2 vin vref ratetail vss sg13_hv_nmos w=40u l=1u ng=4
 
 * LEVEL PAIR
-XMLT leveltail nbias vss vss sg13_hv_nmos w=5u l=4u   ; 1/8 unit, 0.25 uA
+XMLT leveltail nbias vss vss sg13_hv_nmos w=2.5u l=4u ; 1/16 unit, 0.125 uA
 XML1 leveldrive fbsink leveltail vss sg13_hv_nmos w=4u l=1u
 XML2 vin vref leveltail vss sg13_hv_nmos w=4u l=1u
 
@@ -40,10 +40,10 @@ XML2 vin vref leveltail vss sg13_hv_nmos w=4u l=1u
 * 0.5 uA at rest (steered to ratedrive in regulation) and the level pair's
 * share under 1.26 V never reach sg.
 XME1 ratedrive ratedrive vin vin sg13_hv_pmos w=4u l=0.5u
-XMB1 ratedrive pbias vin vin sg13_hv_pmos w=30u l=1u ng=3   ; 1.5 uA
+XMB1 ratedrive pbias vin vin sg13_hv_pmos w=24u l=1u ng=3   ; 1.2 uA
 XME1M sg ratedrive vin vin sg13_hv_pmos w=80u l=0.5u ng=8    ; 20 x
 XME2 leveldrive leveldrive vin vin sg13_hv_pmos w=2u l=0.5u
-XMB2 leveldrive pbias vin vin sg13_hv_pmos w=3u l=1u          ; 0.15 uA
+XMB2 leveldrive pbias vin vin sg13_hv_pmos w=1.5u l=1u        ; 75 nA
 XME2M sg leveldrive vin vin sg13_hv_pmos w=40u l=0.5u ng=4   ; 20 x
 
 * 10 nA keeps the sink diode at the edge of conduction, 0.1 uA in the sink.

@@ -18,6 +18,14 @@ TOP = "rolvo_core"
 # PMOS on vin or vout. "~PATH" is a dummy drawn like PATH with every terminal
 # on the ring net, which LVS drops.
 GROUPS = [
+    ("nsink", "vss", [  # the level pair between dummies, the rate pair beside it
+        ["~xsink.xml1", "xsink.xml1", "xsink.xml2", "~xsink.xml1", "xsink.xmlt", "xsink.xmrb"],
+        ["~xsink.xma1", "xsink.xma1", "xsink.xma2", "~xsink.xma1", "xsink.xmxd", "xsink.xmxm"],
+    ]),
+    ("psink", "vin", [
+        ["xsink.xmrp", "xsink.xmxb", "xsink.xmb1", "xsink.xmb2", "xsink.xmsgb", "xsink.xme2", "xsink.xme2m"],
+        ["xsink.xme1", "xsink.xme1m"],
+    ]),
     ("res", "vss", [
         ["xbias.xr"],
         ["~xcomp.xrs0a", "xcomp.xrs0a", "xcomp.xrs0b", "xcomp.xrr1", "xcomp.xrs0c",
@@ -67,14 +75,6 @@ GROUPS = [
     ("switch", "vout", [
         ["xcomp.xsw0", "xcomp.xsw1", "xcomp.xsw2"],
     ]),
-    ("nsink", "vss", [  # the level pair between dummies, the rate pair beside it
-        ["~xsink.xml1", "xsink.xml1", "xsink.xml2", "~xsink.xml1", "xsink.xmlt", "xsink.xmrb"],
-        ["~xsink.xma1", "xsink.xma1", "xsink.xma2", "~xsink.xma1", "xsink.xmxd", "xsink.xmxm"],
-    ]),
-    ("psink", "vin", [
-        ["xsink.xmrp", "xsink.xmxb", "xsink.xmb1", "xsink.xmb2", "xsink.xmsgb", "xsink.xme2", "xsink.xme2m"],
-        ["xsink.xme1", "xsink.xme1m"],
-    ]),
     ("divider", "vss", [
         ["~xea.xruv1"] + [f"xea.xruv{k}" for k in range(1, 18)] + ["~xea.xruv1"],
     ]),
@@ -84,9 +84,9 @@ GROUPS = [
     ]),
 ]
 SIDE_GROUPS = {"divider", "plimit"}  # beside the small MIMs, not in the stack
-SIDE_TRIES = 200        # 0.1 um steps up for a side group's tracks
-MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xsink.xcx", "xea.xcfall",
-        "xea.xcvbfall"]  # column, top first
+SIDE_TRIES = 1000       # 0.1 um steps up for a side group's tracks
+MIMS = ["xcomp.xcc1", "xcomp.xcc2", "xea.xcrel", "xea.xcslew", "xea.xcfall", "xea.xcvbfall",
+        "xsink.xcx"]  # column, top first
 
 # Trunks run left to right in this order, then the other ports, then the rest
 # by name; tracks stack the same way. It keeps the amplifier inputs (fb, vref)
