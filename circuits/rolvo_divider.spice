@@ -34,7 +34,7 @@ xrs2b tap1 tap2 vss rhigh w=1u l=3.14u
 xrs3 tap2 tap3 vss rhigh w=1u l=3.14u
 
 * FIXED TOP LEG, 15.2 kOhm
-* fbrate, 10.4 kOhm over fb, balances vref at VOUT 1.14 V, and fbsink, one
+* fbrate, 5.6 kOhm over fb, balances vref at VOUT 1.14 V, and fbsink, one
 * unit under fb, at 1.26 V; both follow the trim code. The output sink reads them.
 xrt1 tap3 top1 vss rhigh w=1u l=3.14u
 xrt2 top1 fbrate vss rhigh w=1u l=3.14u
@@ -109,7 +109,9 @@ xon0 gate0 code0 vss vss sg13_hv_nmos w=1u l=0.6u
 xop0 gate0 code0 vin vin sg13_hv_pmos w=2u l=0.5u
 
 * WIRE LOAD
-* estimated wire load, fb to the amplifier
+* estimated wire loads, fb and the sink's taps to the core
 cfb fb vss 20f
+cfbrate fbrate vss 20f
+cfbsink fbsink vss 20f
 
 .ends rolvo_divider

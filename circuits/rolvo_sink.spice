@@ -40,7 +40,7 @@ XML2 vin vref leveltail vss sg13_hv_nmos w=4u l=1u
 * 0.5 uA at rest (steered to ratedrive in regulation) and the level pair's
 * share under 1.26 V never reach sg.
 XME1 ratedrive ratedrive vin vin sg13_hv_pmos w=4u l=0.5u
-XMB1 ratedrive pbias vin vin sg13_hv_pmos w=24u l=1u ng=3   ; 1.2 uA
+XMB1 ratedrive pbias vin vin sg13_hv_pmos w=20u l=1u ng=2   ; 1 uA
 XME1M sg ratedrive vin vin sg13_hv_pmos w=80u l=0.5u ng=8    ; 20 x
 XME2 leveldrive leveldrive vin vin sg13_hv_pmos w=2u l=0.5u
 XMB2 leveldrive pbias vin vin sg13_hv_pmos w=1.5u l=1u        ; 75 nA
