@@ -2,10 +2,10 @@ rolvo loop gain at one load, Tian's two-injection probe at fb
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=3 iload=1m
+.param vt=8 rz=3 iload=1m dcstart=0
 
 * SUPPLY AND PINS
-Vin vin 0 DC {vdd} PWL(0 0 10u {vdd})
+Vin vin 0 DC {vdd} PWL(0 {vdd*dcstart} 10u {vdd})
 Xref vin 0 vref reference
 Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt={vt} rz={rz}
 

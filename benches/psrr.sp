@@ -2,9 +2,9 @@ rolvo supply rejection at 1 mA, AC on VIN
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=3
+.param vt=8 rz=3 dcstart=0
 
-Vin vin 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
+Vin vin 0 DC {vdd} AC 1 PWL(0 {vdd*dcstart} 10u {vdd})
 Xref vin 0 vref reference
 Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt={vt} rz={rz}
 XDUT vin 0 vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep rolvo

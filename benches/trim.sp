@@ -2,10 +2,10 @@ rolvo at the tester, 1 mA, codes and supply from .param
 .include ../circuits/rolvo.spice
 .include fixture.inc
 
-.param vt=8 rz=3 vin=1.8 iload=1m
+.param vt=8 rz=3 vin=1.8 iload=1m dcstart=0
 
 * SUPPLY AND PINS
-Vin vin 0 DC {vin} PWL(0 0 10u {vin})
+Vin vin 0 DC {vin} PWL(0 {vin*dcstart} 10u {vin})
 Xref vin 0 vref reference
 Xcodes vin 0 vt0 vt1 vt2 vt3 rz0 rz1 rz2 code_pins vt={vt} rz={rz}
 XDUT vin 0 vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep rolvo

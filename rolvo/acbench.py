@@ -1,10 +1,11 @@
-"""Small-signal benches whose operating point comes from a settled power-up.
+"""Small-signal benches whose operating point comes from the regulating state.
 
 The regulator's bias has a zero-current state and its clamp lets go only after
 a delay, so a plain DC solve of the closed loop can fail or land off regulation.
-Each bench therefore runs its deck twice in the run folder: first a transient
-from a supply ramp until everything has settled, whose node voltages are kept,
-then the deck's own analyses with those voltages as nodesets.
+Each bench therefore runs its deck twice in the run folder: first a DC start
+with the holds of benches/regulating.inc (or, where that is refused, a
+transient from a supply ramp until everything has settled), whose node voltages
+are kept, then the deck's own analyses with those voltages as nodesets.
 
     python3 -m rolvo.acbench loop        (as a sign-off command bench)
 """
@@ -31,6 +32,37 @@ wrnodev settled.ic
 """
 SETTLE_FINE = SETTLE.replace("tran 100n 250u 0 500n", "tran 20n 250u 0 100n")
 TIMESTEP = "Timestep too small"
+
+# DC START
+# The operating point takes source stepping with the holds of regulating.inc,
+# as the transient decks do, and falls back to a transient that starts from zero
+# over 1 us, which the tracer dcop then reads as 0 V. It is a transient's
+# operating point, with the deck's dcstart=1 setting VIN at t = 0: a plain `op`
+# from the same nodesets and holds stopped in source stepping at slow_cold,
+# 10 mA, where the transient's converged.
+REGULATING = ROOT / "benches" / "regulating.inc"
+DC_START = """.control
+optran 1 0 1 10n 2u 1u
+tran 1n 1n 0 1n
+wrnodev settled.ic
+let dcop_0 = v(dcop)[0]
+let vin_0 = v(vin)[0]
+let vout_0 = v(vout)[0]
+let gate_0 = v({gate})[0]
+let nbias_0 = v({nbias})[0]
+echo dcop = $&dcop_0
+echo vin = $&vin_0
+echo vout = $&vout_0
+echo gate = $&gate_0
+echo nbias = $&nbias_0
+.endc
+"""
+STATE = ("dcop", "vin", "vout", "gate", "nbias")
+VOUT_BAND = 0.05   # V about 1.200 V
+GATE_BELOW_VIN = 0.1  # V, the clamp holds the gate at VIN
+NBIAS_RUNNING = 0.35  # V, about 0.5 to 0.7 V with the bias on
+INSTANCE = re.compile(r"^\s*(x\S*)\s+(.*\S)\s*$", re.I)
+CORE_GATE_PORT = 4  # vin vss vref fb gate ...
 INCLUDE = re.compile(r"^\s*\.inc\w*(?:\s+(.*?))?\s*$", re.I)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
@@ -244,6 +276,76 @@ def refuse_transient_op(log: str, what: str) -> None:
         raise BenchError(f"{what}: the operating point did not converge from the settled nodesets")
 
 
+# REGULATING STATE
+
+
+def core_place(circuit: str) -> tuple[str, str]:
+    """Prefix of the core's inner nets and the gate's node, where the circuit
+    places rolvo_core at its top level or inside one top-level instance."""
+    top, inside, current = [], {}, None
+    for line in circuit.splitlines():
+        if SUBCKT.match(line):
+            current = SUBCKT.match(line).group(1).lower()
+            inside[current] = []
+        elif ENDS.match(line):
+            current = None
+        elif match := INSTANCE.match(line):
+            words = match.group(2).split()
+            entry = (match.group(1).lower(), words[:-1], words[-1].lower())
+            (inside[current] if current else top).append(entry)
+    for name, nodes, cell in top:
+        if cell == "rolvo_core":
+            return f"{name}.", nodes[CORE_GATE_PORT]
+    for name, _, cell in top:
+        for inner, nodes, leaf in inside.get(cell, []):
+            if leaf == "rolvo_core":
+                return f"{name}.{inner}.", f"{name}.{nodes[CORE_GATE_PORT]}"
+    raise BenchError("the circuit places no rolvo_core at its top level or one level down")
+
+
+def regulating_state(circuit: str) -> str:
+    """benches/regulating.inc for the core as the circuit places it; the deck
+    gives .param dcstart."""
+    prefix, _ = core_place(circuit)
+    return "\n" + REGULATING.read_text().replace("xdut.xcore.", prefix)
+
+
+def dc_start_control(circuit: str) -> str:
+    prefix, gate = core_place(circuit)
+    return DC_START.replace("{gate}", gate).replace("{nbias}", f"{prefix}nbias")
+
+
+def refuse_dc_start(values: dict[str, float]) -> None:
+    """A DC start must be a DC operating point, not ngspice's transient one (the
+    tracer dcop stays near 0 V), and the die must regulate there."""
+    missing = [name for name in STATE if name not in values]
+    if missing:
+        raise BenchError(f"the DC start printed no {', '.join(missing)}")
+    if not values["dcop"] > 0.5:
+        raise BenchError("the DC start fell back to a transient operating point")
+    if not abs(values["vout"] - 1.2) < VOUT_BAND:
+        raise BenchError(f"the DC start is not regulating: vout = {values['vout']:.4g} V")
+    if not values["vin"] - values["gate"] > GATE_BELOW_VIN:
+        raise BenchError(f"the DC start is not regulating: the gate sits at VIN ({values['gate']:.4g} V)")
+    if not values["nbias"] > NBIAS_RUNNING:
+        raise BenchError(f"the DC start is not regulating: the bias is off (nbias = {values['nbias']:.4g} V)")
+
+
+def printed(log: str, names) -> dict[str, float]:
+    """The values of NAME = NUMBER lines of a log, for the names given."""
+    values = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)} = (\S+)\s*$", log, flags=re.M)
+        if match:
+            try:
+                values[name] = float(match.group(1))
+            except ValueError:
+                continue
+            if not math.isfinite(values[name]):
+                del values[name]
+    return values
+
+
 def settle_with_retry(run, name: str, coarse: str, fine: str) -> str:
     """run(name, coarse), and if ngspice stopped it on the time step,
     run(name + "_fine", fine) in its place; returns the log of the run kept."""
@@ -262,15 +364,21 @@ def run_bench(bench: str, folder: Path, header: Path, netlist: Path, params: dic
 
     ic_file = folder / "settled.ic"
 
-    def settle(name: str, control: str) -> str:
+    def simulate(name: str, control: str, dcstart: int) -> str:
         ic_file.unlink(missing_ok=True)
-        return run_composed(title, header, netlist, circuit, control, folder, name)
+        held = set_params(circuit, {"dcstart": str(dcstart)}) + regulating_state(circuit)
+        return run_composed(title, header, netlist, held, control, folder, name)
 
-    settle_with_retry(settle, "settle", SETTLE, SETTLE_FINE)
+    try:
+        log = simulate("dc_start", dc_start_control(circuit), 1)
+        refuse_dc_start(printed(log, STATE))
+    except RuntimeError as error:
+        print(f"acbench {bench}: {error}, so the die powers up", file=sys.stderr)
+        settle_with_retry(lambda name, control: simulate(name, control, 0), "settle", SETTLE, SETTLE_FINE)
     if not ic_file.exists():
         raise BenchError("the settling run wrote no settled.ic")
 
-    circuit += "\n" + nodesets(ic_file.read_text())
+    circuit += regulating_state(circuit) + "\n" + nodesets(ic_file.read_text())
     log = run_composed(title, header, netlist, circuit, control, folder, "small_signal")
     refuse_transient_op(log, bench)
 

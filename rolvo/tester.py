@@ -142,14 +142,15 @@ def search_vt(measure: Callable[[int], float], target: float = TARGET) -> Trim:
 
 # THE INSTRUMENT
 # Each measurement is one ngspice run of the trim deck through the sign-off
-# header and netlist. The die is powered up once, by a transient at 27 C, and
-# every later run starts its operating point from node voltages of the
-# regulating state, because the bias has a zero-current state and the clamp a
-# latch. Node voltages from another temperature do not serve: at -40 C from
-# 27 C the operating point falls back to a transient one. The other check
-# temperatures are therefore reached by a DC sweep of temperature from the
-# trimmed die at 27 C, which follows the regulating state, and that sweep's
-# last point gives their node voltages.
+# header and netlist. The die is started once at 27 C, from a DC operating
+# point with the holds of benches/regulating.inc (or by a transient power-up
+# where that is refused), and every later run starts its operating point from
+# node voltages of the regulating state, because the bias has a zero-current
+# state and the clamp a latch. Node voltages from another temperature do not
+# serve: at -40 C from 27 C the operating point falls back to a transient one.
+# The other check temperatures are therefore reached by a DC sweep of
+# temperature from the trimmed die at 27 C, which follows the regulating state,
+# and that sweep's last point gives their node voltages.
 
 # At 27 C the slowest dies release the clamp about 60 us into the power-up and
 # settle within 0.1 mV 10 us later.
@@ -234,13 +235,17 @@ class Die:
         self.runs = 0
         self.nodesets: dict[float, str] = {}
 
-    def run(self, name: str, control: str, temp: float, params: dict[str, str]) -> str:
+    def simulate(self, name: str, control: str, temp: float, params: dict[str, str], dcstart: int = 0) -> str:
         header = self.folder / f"{name}.header.spice"
         header.write_text(with_temp(self.header, temp))
-        circuit = acbench.own_cells(acbench.set_params(self.circuit, params), DECK.parent, self.given)
-        circuit += self.nodesets.get(temp, "")
+        values = {**params, "dcstart": str(dcstart)}
+        circuit = acbench.own_cells(acbench.set_params(self.circuit, values), DECK.parent, self.given)
+        circuit += acbench.regulating_state(circuit) + self.nodesets.get(temp, "")
         self.runs += 1
-        log = acbench.run_composed(self.title, header, self.netlist, circuit, control, self.folder, name)
+        return acbench.run_composed(self.title, header, self.netlist, circuit, control, self.folder, name)
+
+    def run(self, name: str, control: str, temp: float, params: dict[str, str]) -> str:
+        log = self.simulate(name, control, temp, params)
         acbench.refuse_transient_op(log, name)
         return log
 
@@ -255,12 +260,23 @@ class Die:
         ic = self.folder / "settled.ic"
         ic.unlink(missing_ok=True)
         self.nodesets.pop(temp, None)
-        log = acbench.settle_with_retry(lambda name, control: self.run(name, control, temp, params),
-                                        f"settle_{temp:g}", SETTLE, SETTLE_FINE)
-        sane(echoed(log, "vout")[0], f"after power-up at {temp:g} C")
+        try:
+            self.dc_start(temp, params)
+        except RuntimeError as error:
+            print(f"trim: {error} at {temp:g} C, so the die powers up", file=sys.stderr)
+            ic.unlink(missing_ok=True)
+            log = acbench.settle_with_retry(lambda name, control: self.run(name, control, temp, params),
+                                            f"settle_{temp:g}", SETTLE, SETTLE_FINE)
+            sane(echoed(log, "vout")[0], f"after power-up at {temp:g} C")
         if not ic.exists():
             raise TesterError("the power-up run wrote no settled.ic")
         self.nodesets[temp] = "\n" + acbench.nodesets(ic.rename(self.folder / f"settled_{temp:g}.ic").read_text())
+
+    def dc_start(self, temp: float, params: dict[str, str]) -> None:
+        """The regulating state from a DC operating point; raises where it is refused."""
+        circuit = acbench.own_cells(acbench.set_params(self.circuit, params), DECK.parent, self.given)
+        log = self.simulate(f"start_{temp:g}", acbench.dc_start_control(circuit), temp, params, dcstart=1)
+        acbench.refuse_dc_start(acbench.printed(log, acbench.STATE))
 
     def measure(self, vt: int, rz: int) -> dict[str, float]:
         params = {"vt": str(vt), "rz": str(rz), "vin": str(TRIM_VIN), "iload": TRIM_LOAD}

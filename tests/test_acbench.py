@@ -264,13 +264,22 @@ def test_main_without_run_folder(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def fake_runs(first_error):
-    """A stand-in for run_composed: the first settle fails with first_error,
-    any later settle writes settled.ic, and every call is recorded."""
+REGULATING_LOG = "dcop = 0.999\nvin = 1.8\nvout = 1.1994\ngate = 1.164\nnbias = 0.5947\n"
+
+
+def fake_runs(first_error, dc_start_log=REGULATING_LOG):
+    """A stand-in for run_composed: the DC start prints dc_start_log (or fails
+    with it when it is an exception), the first settle fails with first_error,
+    any run that is not refused writes settled.ic, and every call is recorded."""
     calls = []
 
     def run(title, header, netlist, circuit, tail, folder, name):
-        calls.append((name, tail))
+        calls.append((name, tail, circuit))
+        if name == "dc_start":
+            if isinstance(dc_start_log, Exception):
+                raise dc_start_log
+            (folder / "settled.ic").write_text(".ic v(vin) = 1.8\n")
+            return dc_start_log
         if name == "settle" and first_error:
             raise RuntimeError(first_error)
         if name.startswith("settle"):
@@ -280,25 +289,108 @@ def fake_runs(first_error):
     return calls, run
 
 
-def test_settle_stopped_by_the_time_step_runs_again_finer(tmp_path, monkeypatch):
-    error = "ngspice failed in x:\ndoAnalyses: TRAN:  Timestep too small; time = 7.5e-05\ntran simulation(s) aborted"
-    calls, run = fake_runs(error)
-    monkeypatch.setattr(acbench, "run_composed", run)
-    acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
-    assert [name for name, _ in calls] == ["settle", "settle_fine", "small_signal"]
-    assert "tran 100n 250u 0 500n" in calls[0][1] and "tran 20n 250u 0 100n" in calls[1][1]
-
-
-def test_settle_fails_on_any_other_error(tmp_path, monkeypatch):
-    calls, run = fake_runs("ngspice failed in x:\nError: no such vector vout")
-    monkeypatch.setattr(acbench, "run_composed", run)
-    with pytest.raises(RuntimeError, match="no such vector"):
-        acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
-    assert [name for name, _ in calls] == ["settle"]
-
-
-def test_settle_in_one_go_runs_no_second_settle(tmp_path, monkeypatch):
+def test_dc_start_in_regulation_needs_no_power_up(tmp_path, monkeypatch):
     calls, run = fake_runs(None)
     monkeypatch.setattr(acbench, "run_composed", run)
     acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
-    assert [name for name, _ in calls] == ["settle", "small_signal"]
+    assert [name for name, _, _ in calls] == ["dc_start", "small_signal"]
+    assert "optran 1 0 1 10n 2u 1u\ntran 1n 1n 0 1n\nwrnodev settled.ic" in calls[0][1]
+    assert "let gate_0 = v(xdut.gate)[0]" in calls[0][1]
+    assert ".param vt=8 rz=3 dcstart=1" in calls[0][2] and ".param vt=8 rz=3 dcstart=0" in calls[1][2]
+    assert ".nodeset v(vin)=1.8" in calls[1][2]
+
+
+@pytest.mark.parametrize(
+    "log",
+    [
+        REGULATING_LOG.replace("dcop = 0.999", "dcop = 1e-05"),
+        REGULATING_LOG.replace("vout = 1.1994", "vout = 0.0815"),
+        REGULATING_LOG.replace("gate = 1.164", "gate = 1.78"),
+        REGULATING_LOG.replace("nbias = 0.5947", "nbias = 0.05"),
+        REGULATING_LOG.replace("nbias = 0.5947", "nbias = nan"),
+        RuntimeError("ngspice failed in x:\nError: Transient op failed, timestep too small"),
+    ],
+)
+def test_refused_dc_start_powers_up(tmp_path, monkeypatch, capsys, log):
+    calls, run = fake_runs(None, log)
+    monkeypatch.setattr(acbench, "run_composed", run)
+    acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _, _ in calls] == ["dc_start", "settle", "small_signal"]
+    assert "dcstart=0" in calls[1][2] and "tran 100n 250u 0 500n" in calls[1][1]
+    assert "so the die powers up" in capsys.readouterr().err
+
+
+def test_settle_stopped_by_the_time_step_runs_again_finer(tmp_path, monkeypatch):
+    error = "ngspice failed in x:\ndoAnalyses: TRAN:  Timestep too small; time = 7.5e-05\ntran simulation(s) aborted"
+    calls, run = fake_runs(error, "dcop = 0\n")
+    monkeypatch.setattr(acbench, "run_composed", run)
+    acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _, _ in calls] == ["dc_start", "settle", "settle_fine", "small_signal"]
+    assert "tran 100n 250u 0 500n" in calls[1][1] and "tran 20n 250u 0 100n" in calls[2][1]
+
+
+def test_settle_fails_on_any_other_error(tmp_path, monkeypatch):
+    calls, run = fake_runs("ngspice failed in x:\nError: no such vector vout", "dcop = 0\n")
+    monkeypatch.setattr(acbench, "run_composed", run)
+    with pytest.raises(RuntimeError, match="no such vector"):
+        acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _, _ in calls] == ["dc_start", "settle"]
+
+
+def test_settle_in_one_go_runs_no_second_settle(tmp_path, monkeypatch):
+    calls, run = fake_runs(None, "dcop = 0\n")
+    monkeypatch.setattr(acbench, "run_composed", run)
+    acbench.run_bench("psrr", tmp_path, CASES / "header.spice", PROJECT_NETLIST, {})
+    assert [name for name, _, _ in calls] == ["dc_start", "settle", "small_signal"]
+
+
+# REGULATING STATE
+
+
+def project_circuit(bench):
+    deck_path = ROOT / "benches" / f"{bench}.sp"
+    _, circuit, _ = acbench.split_deck(deck_path.read_text())
+    given = {name for name, _ in acbench.subckt_sources(PROJECT_NETLIST)}
+    return acbench.own_cells(circuit, deck_path.parent, given)
+
+
+@pytest.mark.parametrize("bench, place", [("loop", ("xcore.", "gate")), ("psrr", ("xdut.xcore.", "xdut.gate"))])
+def test_core_place(bench, place):
+    assert acbench.core_place(project_circuit(bench)) == place
+
+
+def test_core_place_without_core():
+    with pytest.raises(BenchError, match="no rolvo_core"):
+        acbench.core_place("Xdut vin 0 top\n.subckt top a b\nR1 a b 1k\n.ends\n")
+
+
+def test_regulating_state_names_the_core_as_placed():
+    text = acbench.regulating_state(project_circuit("loop"))
+    assert "xdut." not in text and "{dcstart}" in text
+    assert ".nodeset v(xcore.xea.rel)=1.6 v(xcore.xea_rel)=1.6" in text
+    assert "Bhold_bias xcore.nbias 0" in text
+
+
+@pytest.mark.parametrize(
+    "values, message",
+    [
+        ({"dcop": 0.999, "vin": 3.3, "vout": 1.2, "gate": 2.8}, "printed no nbias"),
+        ({"dcop": 2e-5, "vin": 3.3, "vout": 1.2, "gate": 2.8, "nbias": 0.49}, "transient"),
+        ({"dcop": 0.999, "vin": 3.3, "vout": 1.26, "gate": 2.8, "nbias": 0.49}, "vout = 1.26"),
+        ({"dcop": 0.999, "vin": 3.3, "vout": 1.14, "gate": 2.8, "nbias": 0.49}, "vout = 1.14"),
+        ({"dcop": 0.999, "vin": 3.3, "vout": 1.2, "gate": 3.25, "nbias": 0.49}, "gate sits at VIN"),
+        ({"dcop": 0.999, "vin": 3.3, "vout": 1.2, "gate": 2.8, "nbias": 0.3}, "bias is off"),
+    ],
+)
+def test_refuse_dc_start(values, message):
+    with pytest.raises(BenchError, match=message):
+        acbench.refuse_dc_start(values)
+
+
+def test_accept_dc_start():
+    acbench.refuse_dc_start({"dcop": 0.999, "vin": 1.6, "vout": 1.2009, "gate": 0.833, "nbias": 0.6846})
+
+
+def test_printed_values():
+    log = "Note: x\nvout = 1.19936\ngate = abc\nnbias = nan\ndcop = 0.999\n"
+    assert acbench.printed(log, ("vout", "gate", "nbias", "dcop", "vin")) == {"vout": 1.19936, "dcop": 0.999}

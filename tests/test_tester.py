@@ -179,7 +179,9 @@ def test_with_temp_replaces_the_one_temperature():
 # POWER-UP
 
 
-def fake_die(tmp_path, failures):
+def fake_die(tmp_path, failures, dc_start=None):
+    """A die whose runs are recorded; the DC start is refused unless dc_start
+    gives the log it prints, and each power-up raises the next of failures."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt rolvo_core vin vss\n.ends\n")
@@ -195,14 +197,36 @@ def fake_die(tmp_path, failures):
         (die.folder / "settled.ic").write_text(".ic v(vout) = 1.2011\n")
         return "vout = 1.2011\n"
 
+    def simulate(name, control, temp, params, dcstart=0):
+        calls.append((name, dcstart))
+        (die.folder / "settled.ic").write_text(".ic v(vout) = 1.2003\n")
+        return dc_start or "dcop = 2e-05\nvin = 1.8\nvout = 0.0\ngate = 1.8\nnbias = 0.05\n"
+
     die.run = run
+    die.simulate = simulate
     return die, calls
+
+
+def test_power_up_from_a_dc_start_in_regulation(tmp_path):
+    log = "dcop = 0.999\nvin = 1.8\nvout = 1.2003\ngate = 1.16\nnbias = 0.59\n"
+    die, calls = fake_die(tmp_path, [], dc_start=log)
+    die.power_up(8, 3, 27.0, 1.8)
+    assert calls == [("start_27", 1)]
+    assert ".nodeset v(vout)=1.2003" in die.nodesets[27.0]
+
+
+def test_power_up_after_a_refused_dc_start(tmp_path, capsys):
+    die, calls = fake_die(tmp_path, [])
+    die.power_up(8, 3, 27.0, 1.8)
+    assert calls == [("start_27", 1), tester.SETTLE]
+    assert ".nodeset v(vout)=1.2011" in die.nodesets[27.0]
+    assert "transient operating point at 27 C, so the die powers up" in capsys.readouterr().err
 
 
 def test_power_up_runs_a_stopped_transient_again_with_finer_steps(tmp_path):
     die, calls = fake_die(tmp_path, ["ngspice failed: doAnalyses: TRAN:  Timestep too small; time = 5.1e-05"])
     die.power_up(8, 3, -40.0, 1.8)
-    assert calls == [tester.SETTLE, tester.SETTLE_FINE]
+    assert calls == [("start_-40", 1), tester.SETTLE, tester.SETTLE_FINE]
     assert "tran 50n 120u 0 100n" in tester.SETTLE_FINE
     assert ".nodeset v(vout)=1.2011" in die.nodesets[-40.0]
 
@@ -211,13 +235,13 @@ def test_power_up_fails_on_any_other_error_or_a_second_stop(tmp_path):
     die, calls = fake_die(tmp_path, ["ngspice failed: singular matrix"])
     with pytest.raises(RuntimeError, match="singular"):
         die.power_up(8, 3, -40.0, 1.8)
-    assert calls == [tester.SETTLE]
+    assert calls == [("start_-40", 1), tester.SETTLE]
 
     stop = "ngspice failed: Timestep too small"
     die, calls = fake_die(tmp_path / "again", [stop, stop])
     with pytest.raises(RuntimeError, match="Timestep too small"):
         die.power_up(8, 3, -40.0, 1.8)
-    assert len(calls) == 2
+    assert len(calls) == 3
 
 
 # CHECK OVER TEMPERATURE AND SUPPLY
