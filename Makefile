@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid test signoff check review-startup review-protection crossings rz-ends spreads-check plots clean
+.PHONY: all gmid test signoff check review-startup review-protection crossings rz-ends dropout-full spreads-check plots clean
 
 # MAIN JOB: the typical load step and its table, on the drawn core
 all: layout
@@ -69,6 +69,13 @@ rz-ends: $(VENV)/done
 	signoff sim signoff/rolvo.toml loop --corner fast_hot,slow_cold --at iload=0.2m --at rz=0,7 \
 	  --out build/rz_ends
 	cat build/rz_ends/spec/table.md
+
+# Outside CI: the dropout ramp all the way down to 1.15 V, through the re-arm,
+# where the bench stops once the output is under 1.1 V
+dropout-full: $(VENV)/done
+	signoff sim signoff/rolvo.toml dropout --corner slow_cold --at vstop=-1 --samples 0 \
+	  --out build/dropout_full
+	cat build/dropout_full/spec/table.md
 
 # The yield population's spreads must be those of the last full run's trimmed
 # dies; a change that moves the trim makes this fail until they are refitted

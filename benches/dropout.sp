@@ -3,7 +3,7 @@ rolvo dropout, VIN ramped down from 1.8 V with a 10 mA sink
 .include fixture.inc
 .include regulating.inc
 
-.param vt=8 rz=3 dcstart=1
+.param vt=8 rz=3 dcstart=1 vstop=1.1
 
 * Sink 10 mA, from 80 us in a power-up and from the start in a DC start,
 * then lower VIN from 1.8 V by 7 mV/us, slow against the loop, from t0: 25 us
@@ -26,20 +26,26 @@ Xcl vout 0 load_200p
 * shuts the pass device.
 Bsink vout 0 I = 10m * min(max((time - {tsink}) / 1u, 0), 1) * min(max(V(vout), 0) / 0.2, 1)
 
+* The run stops once VOUT is under vstop, about 10 us of the ramp past the 2 %
+* point, since nothing after it is read; `make dropout-full` runs the whole
+* ramp, through the re-arm.
 .csparam tstop={t0 + (vtop - vend)/fall}
 .csparam tstart={t0 - 10u}
+.csparam vstop={vstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 optran 1 0 1 10n 2u 1u
 save v(vin) v(vout) v(xdut.gate) v(xdut.xcore.nbias) v(dcop)
+stop when v(vout) lt $&vstop
 tran 10n $&tstop $&tstart 100n
 let regulating = v(dcop)[0] gt 0.5 and abs(v(vout)[0] - 1.2) lt 0.05 and v(vin)[0] - v(xdut.gate)[0] gt 0.1 and v(xdut.xcore.nbias)[0] gt 0.35
 if regulating eq 0
   echo The DC start is not regulating: the die powers up instead.
   alterparam dcstart=0
   reset
+  stop when v(vout) lt $&vstop
   tran 10n $&tstop $&tstart 100n
 end
 let vin = v(vin)
