@@ -317,3 +317,19 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: the dropout bench read 336 mV at tt against 137 mV before.
 - Cause: `time - {t0 - 40u}` in the sink's B expression became `time - t0 - 40u`, so the 10 mA sink came on 80 µs late.
 - Fix: the sink's start is a parameter of its own, `{tsink}`.
+
+## Bias hold above VIN in source stepping
+- Symptom: the dropout bench at tt, −40 °C (a crossing outside CI) falls back to a power-up in every run; its source stepping stops at 11 % of the supplies.
+- Cause: the bias hold keeps nbias above 0.35 V where the stepped VIN is only 0.2 V, a state the bias cannot reach.
+- Tried: a level of 0.35 V or 0.1 V under VIN, whichever is lower. That run then converged, but the short at slow_cold, 0.2 mA, and the dropout at ff, −40 °C fell back instead.
+- Fix: none. The hold keeps 0.35 V, with which no run at CI's corners has fallen back, and the crossing's runs power up after the refused start, at 1.6 to 1.9 times the CPU of a power-up alone.
+
+## Small-signal DC start refused at slow_cold, 10 mA
+- Symptom: the loop bench at slow_cold, 10 mA fell back to a power-up: its DC start by `op` stopped in source stepping at 18 % of the supplies and ended in the transient fallback.
+- Cause: a plain `op` took a different path through source stepping from the transient's operating point, which converged from the same nodesets and holds in every case tried. The loop, psrr and trim decks set VIN only through their DC value, which a transient's operating point does not use.
+- Fix: those decks take dcstart as the others do (`PWL(0 {vdd*dcstart} ...)`), and the small-signal benches and the tester take the operating point of a 1 ns transient. All six loads at slow_cold then start from DC.
+
+## DC start against an unsettled power-up
+- Symptom: the first peak of the input current in the short (`ipeak_ma`, a stretch row) came out 0.5 to 1.3 % higher from a DC start than after the power-up on the drawn core, and up to 2.1 % lower on the schematic. The return from a 2 µs dip to 1.27 V at fast_hot peaked 2.0 mV (0.2 mA) and 6.1 mV (1 mA) lower, and that from a 2 µs dip to 1.3 V at tt, 1 mA, 0.56 mV higher. Every other figure of the 178 deck runs compared (three corners, both netlists, and mismatch samples) stayed within 0.5 mV, 0.5 % or 0.03 µs.
+- Cause: the limit's mirror node `xlim_ld` carries only leakage in regulation and is still settling when the power-up benches reach their event. At fast_hot it sat at 3.179 V 100 µs into the power-up, 3.215 V at 250 µs and 3.231 V in the DC operating point. With the dip moved from 100 to 250 µs after the power-up, the 1 mA peak fell from 1.27936 to 1.27656 V, towards the DC start's 1.27326 V; the DC start's peak did not move when its dip was moved from 25 to 80 µs.
+- Fix: none in the benches. A DC start gives the settled die's figures, and the power-up benches gave those of a die 100 µs after power-up.
