@@ -11,7 +11,9 @@ XDUT vin 0 vref vout vt0 vt1 vt2 vt3 rz0 rz1 rz2 rrep rolvo
 Xcl vout 0 load_200p
 Rload vout 0 1.2k
 
-.csparam tstop={ramp + 200u}
+* The record ends 120 us after the ramp: the slowest die of 30 at slow_cold
+* is in regulation 75 us after a 1 us ramp.
+.csparam tstop={ramp + 120u}
 .csparam tmax={min(ramp/10, 200n)}
 
 .control
