@@ -329,10 +329,159 @@ The limit, the clamp and the re-arm add modes, so a reviewer that had no part in
 
 Two costs of the protection show in rows that it was meant to leave alone. The booster's output transistor (XMOG) leaks at rest, a few tens of nA by design where its park works, and at slow_cold and VIN 1.6 V its two-diode park runs out of headroom, so the leak follows VIN: ``psrr_dc`` at slow_cold reads 58.5 dB, where the same schematic with XMOG left out reads 65.9 dB (``signoff sim … psrr --schematic``); the worst of 30 mismatch samples reads 50.3 dB, against 45 dB. At fast_hot the parked booster adds a path from fb to the gate: the phase margin at 0.2 mA falls from 71.6 to 69.8° on the schematic (a copy with XMOG left out against the committed circuit, ``signoff sim … loop --schematic``) and reads 66.9° on the drawn core, against 45°. A stronger booster (2 µA tail, or the pair at twice the width) made the output cycle at no load (failure notes), so the booster was not made stronger to win the last millivolts of G1.
 
+Review of the protection as built, and the output sink
+------------------------------------------------------
+
+The protection as built bounded every event that the loop can follow, but not a release in which the pass device carries far more than the load for longer than a few nanoseconds: 30 mA of excess lifts 200 pF by 0.15 V/ns, and nothing that must first slew the 15 pF gate acts in time. The review that found this (H1 to H10) also spent the CI budget. The fix is the output sink (``rolvo_sink`` in the core, the sink device in ``rolvo_pass``), the release kick is gone, and the transient benches start from a DC operating point. Figures are from ``signoff sim signoff/rolvo.toml`` on the drawn core (pass device and divider schematic) unless a line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - A class-A detector within 1 µA moves a 2 pF sink gate by about 15 mV in the 32 ns between onset and the end of a 1 µs release.
+     - high
+     - The sink's rate path is class AB: its input is a 2 pF MIM from the output into a diode at 50 nA, and the edge's current, steered above VOUT 1.14 V, is mirrored 15, 20 and 10 times into the sink. At rest it carries 0.75 µA and the sink 0.1 µA.
+     - ``short`` at fast_hot, 0.2 mA, released over 5 µs: 9.5 mA in the sink by the time the output reaches 1.24 V; the release peaks at 1.273 V. Rows ``short_peak`` and ``overload_peak`` at every corner.
+   * - H2
+     - A sink sized at slow_cold gives about 25 mA at 1.30 V at fast_hot, where the limit reaches 42 mA over mismatch.
+     - medium-high
+     - 1.2 mm at L 0.6 µm, 50 mA at 1.30 V with its gate at 1.3 V at fast_hot.
+     - Rows at fast_hot; ``make crossings`` at ss, 105 °C, 1.6 V (below): short releases 1.295 V, the overload 1.286 V.
+   * - H3
+     - A bench started from a DC operating point cannot show a limit cycle that only a disturbance starts.
+     - medium
+     - ``iq``, ``startup``, ``core_start`` and ``rearm`` keep their power-up. Every DC-started deck takes 1 mA more load for 2 µs at 2 µs and records from 15 µs or later.
+     - ``iq_ripple`` on a power-up at every corner.
+   * - H4
+     - A mismatch row "at the corner of the worst release" has no fixed point.
+     - medium
+     - Each mismatch row names its point.
+     - ``release_peak_mismatch`` (1 Ω over 5 µs, fast_hot, 0.2 mA) and ``brownout_peak_light_mismatch`` (1.27 V for 2 µs, slow_cold, 0.2 mA), 30 samples each.
+   * - H5
+     - Thinning a sweep "where the last run shows it monotonic" can drop the worst brown-out.
+     - medium
+     - No point of a row was thinned. The dropout ramp stops once the output is under 1.1 V, past every point it reads; ``make dropout-full`` runs the whole ramp.
+     - The rows' points in ``signoff/rolvo.toml``.
+   * - H6
+     - ``brownout_peak_light`` returns at 1.317 V on the nominal die and above 1.32 V on 13 of 20 mismatched dies.
+     - high
+     - The sink's rate path, with its bleed at 1.4 times the rate input's rest share so that it acts within about 20 mV of a slow rise.
+     - ``brownout_peak_light`` 1.305 V; ``brownout_peak_light_mismatch`` 1.317 V in the worst of 30 samples (slow_cold).
+   * - H7
+     - ``line_rise_dip`` at ss, 105 °C, 1.6 V: 1.067 V.
+     - medium
+     - The pull-up's diode at 2 µm and the pull-up at 12 times (failure notes).
+     - ``line_rise_dip_hot`` at the slow corner at 105 °C: 1.112 V.
+   * - H8
+     - The whole ``.ci/run`` took 209 CPU-minutes, 101 minutes on 2 cores.
+     - high, budget
+     - The transient benches, the small-signal benches and the tester start from a DC operating point of the regulating state (``benches/regulating.inc``), refused and run again from a power-up wherever the operating point falls back to a transient one or lands off regulation; the start-up record ends 120 µs after the ramp.
+     - ``time bash .ci/run`` on a clean clone, in the README.
+   * - H9
+     - The 1 Ω short released over 5 µs at fast_hot peaks at 1.435 V, then the kick and the booster drive the gate to within 66 mV of VIN and the output dips to 1.042 V.
+     - medium-high
+     - The sink, and the kick removed.
+     - ``short`` at fast_hot, 0.2 mA, 5 µs: 1.273 V and no lower than 1.200 V after it. ``release_dip`` at every release stays pending (below).
+   * - H10
+     - ``rolvo_limit.spice`` gave the mirror ratio as 100 and the threshold as 1/22.
+     - minor
+     - Left for the tidy-up of the netlists' comments.
+     - None yet.
+
+``release_dip``, the lowest output in the 20 µs after the conductance of the 1 Ω short reaches zero, stays in ``signoff/pending`` with three recorded attempts. On a release of 1 µs at every corner, and of 5 µs at tt and slow_cold, the output is still climbing out of the short when the release ends: its rise couples through Cc onto the gate and cuts the pass current below the load, and the amplifier's 20 µA tail takes the gate back at about 0.5 V/µs. An under-voltage pull on the gate that yields to the current limit held most of these dips above 1.08 V on the schematic, but the output then arrived at its level with the whole limit current to spare, and the 5 µs release at fast_hot rose to 1.335 V. The 25 Ω overload's releases (``release_dip_overload``) hold 1.11 V at worst.
+
+Fresh review of the output sink
+-------------------------------
+
+The sink adds a block and ports (``rolvo_sink``; ``vss`` and ``sg`` on ``rolvo_pass``; ``fbrate`` and ``fbsink`` on ``rolvo_divider``), so a reviewer that had no part in it was given the specification, the plan, H1 to H8 and the changed netlists. It worked the releases at every corner and at ss, 105 °C, 1.6 V, the loop at 0.2 mA with the sink near its onset, start-up, the trim search, line steps and a no-load run, on the drawn core of the first committed sink. The sink changed after the review (a stronger rate mirror with a lower bleed, the core's groups reordered), so the last column gives the case on the present circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Case the reviewer ran
+     - Severity
+     - Fix
+     - Present circuit
+   * - K1
+     - ``release_dip`` had no figure: the short bench printed no ``vout_dip``. A plain minimum over the 20 µs reads 0.37 to 0.98 V on a 1 Ω release of up to 5 µs, because the output is still climbing out of the short; the reviewer proposed counting from the output's return to 1.176 V.
+     - high
+     - The bench prints ``vout_dip`` as the row is written, the lowest output in the 20 µs after the release ends. The row is kept as written, with the recovery inside it.
+     - Pending with its attempts (above).
+   * - K2
+     - Releases at every corner and at ss, 105 °C, 1.6 V, nominal.
+     - none
+     - None.
+     - Held: ``short_peak`` 1.298 V and ``overload_peak`` 1.286 V at worst over the CI corners and four crossings.
+   * - K3
+     - ``release_peak_mismatch``: 5 of 30 samples over 1.32 V (1.327 V).
+     - high
+     - The rate mirror at 15 rather than 10 times and its bleed at 1 µA rather than 1.5 µA.
+     - 1.294 V in the worst of 30 samples.
+   * - K4
+     - At ss, 105 °C, 1.6 V the 1 µs release dips to 1.004 V after the output is back; the rate steering leaks at full current while fbrate lags the output by about 10 ns, and the sink holds 1 to 2 mA for 250 ns after the dip.
+     - high
+     - None beyond K3.
+     - Part of ``release_dip`` (pending). ``make crossings``: 0.758 V at that crossing by the row's definition.
+   * - K5
+     - The 25 Ω overload released over 100 ns peaks at 1.367 V (fast_hot).
+     - stretch
+     - None.
+     - ``overload_peak_fast`` 1.331 V at fast_hot (stretch row, printed).
+   * - K6
+     - ``brownout_peak_light`` rose to 1.323 V and its mismatch row failed 16 of 30 samples: while VIN is under 1.47 V the sink's drive did not start.
+     - high
+     - The rate path's bleed lowered to 1.4 times the rest share, so the path starts within about 20 mV of a slow rise; the sink's groups moved to the bottom of the core's stack, which took 15 fF off each of the booster's nodes.
+     - 1.305 V nominal, 1.317 V in the worst of 30 samples.
+   * - K7
+     - The level path alone sinks 3 to 30 µA between 1.275 and 1.39 V, so about 20 µA of lasting excess passes 1.32 V.
+     - medium
+     - None. A lasting excess needs a class-AB level path, which the 1 µA budget did not leave room for. Every event of the rows has a rising edge that the rate path meets.
+     - DC sweep of the sink alone: 0.08 to 0.24 µA up to 1.27 V, 1.5 to 15 µA from 1.28 to 1.40 V at the three corners.
+   * - K8
+     - Loop at 0.2 mA, three corners.
+     - none
+     - None.
+     - Phase margin at fast_hot, 0.2 mA: 66.0°, about 1° under the core before the sink.
+   * - K9
+     - Start-up at 1 µs and 1 ms ramps.
+     - none
+     - None.
+     - Peak 1.212 V at worst.
+   * - K10
+     - The trim search at VT 0 and 15 (1.152 and 1.240 V at tt).
+     - none
+     - None.
+     - fbsink follows the code, so the sink stays at 0.09 µA during the search.
+   * - K11
+     - Ground current and line steps.
+     - none
+     - None.
+     - 38.35 µA at tt, 0.95 µA over the core before the sink; ``line_dip`` 1.088 V at ss, 105 °C, 1.6 V, 10 mA.
+   * - K12
+     - Load edges.
+     - none
+     - None.
+     - ``load_edge_peak`` 1.342 V and ``load_edge_dip`` 0.796 V with 100 ns edges (stretch), against 1.41 and 0.80 V before.
+   * - K13
+     - The divider's comment gave fbrate 10.4 kΩ over fb; the README still described the kick; the taps had no wire load.
+     - minor
+     - Comment corrected (5.6 kΩ), README rewritten, 20 fF on each tap.
+     - ``circuits/rolvo_divider.spice``.
+
+The reviewer also saw vref move by −22 and +14 mV while the sink fires in a 100 ns overload release at fast_hot, through the rate pair's 40 µm gate on vref. It did not run the circuit before the sink for comparison, so it is not counted as a fault.
+
 Crossings
 ---------
 
-``make crossings`` ran each block's short bench once outside CI: ``core_start`` (bias), ``trim_switches`` (both trims), ``loop`` and ``iq`` (amplifier, comp and pass at rest), ``line_step`` and ``brownout`` (the amplifier's line-step circuits and re-arm) and ``dropout`` (pass device). It runs on the extracted core at slow_cold and at four crossings that the ranges allow: ss at 105 °C and 1.6 V, ff at 105 °C and 1.6 V, ss transistors with bcs passives (−40 °C, 1.6 V) and ff transistors with wcs passives (105 °C, 3.3 V). ``dropout`` runs at −40 and 105 °C at each. The worst of each row:
+``make crossings`` ran each block's short bench once outside CI, on the drawn core with the output sink: ``core_start`` (bias), ``trim_switches`` (both trims), ``loop`` and ``iq`` (amplifier, comp and pass at rest), ``line_step``, ``brownout`` and ``glitch`` (the line-step circuits and the re-arm), ``dropout`` (pass device), and ``short`` and ``limit`` (limit, clamp and sink). It runs at slow_cold and at four crossings that the ranges allow: ss at 105 °C and 1.6 V, ff at 105 °C and 1.6 V, ss transistors with bcs passives (−40 °C, 1.6 V) and ff transistors with wcs passives (105 °C, 3.3 V). Rows with their own temperature (``dropout``, ``line_rise_dip_hot``, ``brownout_peak_hot``, ``limit_headroom_hot``) also run at it at each crossing. The worst of each row:
 
 .. list-table::
    :header-rows: 1
@@ -344,65 +493,119 @@ Crossings
      - ss, −40 °C, 1.6 V, bcs
      - ff, 105 °C, 3.3 V, wcs
    * - Core current after the ramp, µA (≥ 10)
-     - 17.8
-     - 26.7
-     - 34.5
-     - 22.4
-     - 28.6
+     - 19.3
+     - 30.3
+     - 38.9
+     - 24.7
+     - 32.2
    * - Phase margin, 0.2 to 10 mA, ° (≥ 45)
-     - 86.8
-     - 78.2
-     - 70.7
-     - 79.8
-     - 77.0
+     - 82.8
+     - 73.1
+     - 67.0
+     - 78.5
+     - 71.5
    * - Dropout at 10 mA, −40 and 105 °C, mV (≤ 300)
-     - 129.2
-     - 129.2
-     - 142.6
-     - 127.5
-     - 144.4
+     - 160.0
+     - 160.0
+     - 122.3
+     - 155.2
+     - 126.1
    * - Ground current, µA
-     - 24.9
-     - 36.9
-     - 50.7
-     - 34.5
-     - 38.5
-   * - Ripple at no load, µV (≤ 1000)
-     - < 1
-     - < 1
-     - < 1
-     - < 1
-     - < 1
+     - 27.0
+     - 40.5
+     - 55.3
+     - 37.0
+     - 42.3
    * - Highest output on line steps, V (≤ 1.32)
-     - 1.305
-     - 1.388
-     - 1.338
-     - 1.299
-     - 1.381
+     - 1.282
+     - 1.300
+     - 1.283
+     - 1.285
+     - 1.292
    * - Lowest output after a fall, V (≥ 1.08)
+     - 1.097
+     - 1.088
+     - 1.103
      - 1.108
-     - 1.100
-     - 1.115
-     - 1.117
-     - 1.104
-   * - Lowest output after a rise, V (≥ 1.08)
-     - 1.108
-     - 1.080
-     - 1.115
-     - 1.128
      - 1.093
+   * - Lowest output after a rise, V (≥ 1.08)
+     - 1.134
+     - 1.112
+     - 1.131
+     - 1.143
+     - 1.118
    * - Highest output after a brown-out, V (≤ 1.32)
-     - 1.213
-     - 1.204
-     - 1.208
-     - 1.203
-     - 1.204
+     - 1.292
+     - 1.298
+     - 1.279
+     - 1.282
+     - 1.291
+   * - Highest output after a 2 µs dip near the re-arm, V (≤ 1.32)
+     - 1.305
+     - 1.316
+     - 1.292
+     - 1.300
+     - 1.303
    * - Back in regulation after a brown-out, µs (≤ 100)
-     - 49.6
-     - 28.5
-     - 15.0
-     - 30.9
-     - 23.4
+     - 48.1
+     - 27.5
+     - 14.2
+     - 29.4
+     - 22.6
+   * - Input current in a 1 Ω short, mA (≤ 50)
+     - 23.0
+     - 33.8
+     - 41.6
+     - 29.9
+     - 30.0
+   * - Output current at a 2 % fall, VIN 1.6 V, mA (≥ 15)
+     - 20.2
+     - 29.7
+     - 36.8
+     - 25.7
+     - 28.8
+   * - Highest output after a 1 Ω short released over 1, 5, 20 µs, V (≤ 1.32)
+     - 1.233
+     - 1.295
+     - 1.298
+     - 1.270
+     - 1.286
+   * - Highest output after a 25 Ω overload released over 1 µs, V (≤ 1.32)
+     - 1.261
+     - 1.286
+     - 1.281
+     - 1.262
+     - 1.275
+   * - Lowest output in the 20 µs after a 1 Ω release, V (≥ 1.08, pending)
+     - 0.507
+     - 0.758
+     - 0.904
+     - 0.650
+     - 0.706
+   * - Lowest output in the 20 µs after a 25 Ω release, V (≥ 1.08)
+     - 1.110
+     - 1.196
+     - 1.197
+     - 1.199
+     - 1.196
+   * - Highest output after a 25 Ω overload released over 100 ns, V (stretch)
+     - 1.212
+     - 1.296
+     - 1.389
+     - 1.229
+     - 1.232
+   * - Lowest output through a 2 µs dip to 1.3 V, V (≥ 1.08)
+     - 1.124
+     - 1.129
+     - 1.142
+     - 1.135
+     - 1.136
+   * - Highest output after that dip, V (≤ 1.32)
+     - 1.249
+     - 1.244
+     - 1.239
+     - 1.241
+     - 1.245
    * - VT switch, Ω (≤ 100)
      - 52.9
      - 59.6
@@ -428,7 +631,7 @@ Crossings
      - 0.29
      - 0.20
 
-Every row holds at every crossing but ``line_peak``. The rise that comes 1 µs after a fall reaches 1.388 V at ss, 105 °C, 1.6 V, 1.381 V at ff with wcs passives and 1.338 V at ff, 105 °C, 1.6 V. That is the case already pending on the drawn core, and its row in ``signoff/pending`` carries these figures. The lowest output after a rise, 1.080 V at ss, 105 °C, holds its 1.08 V row by 0.3 mV. The bias, the trims, the loop and the re-arm keep wide margins at every crossing.
+Every row holds at every crossing but ``release_dip``, which is pending on the CI corners as well, and the stretch rows. The releases at ss, 105 °C, 1.6 V (H2) peak at 1.295 V (1 Ω) and 1.286 V (25 Ω over 1 µs), and the 25 Ω overload released over 100 ns at 1.389 V at ff, 105 °C, 1.6 V. The lowest output after a line fall, 1.088 V at ss, 105 °C, 1.6 V, 10 mA, holds its row by 8 mV. The 5-corner run took 124 CPU-minutes.
 
 Trim and loop model
 -------------------

@@ -10,10 +10,11 @@ The amplifier also keeps the gate where the pass device needs it when the input 
 - An under-voltage comparator re-arms the clamp whenever VIN falls below about 1.25 V (a tap of 12/15 of VIN against VREF), where 1.2 V at light load runs out of headroom, so a deep brown-out ends like a start-up. Once tripped the tap drops to 12/17, and it clears above about 1.43 V: 0.17 V of hysteresis, more than 10 mA through 10 Ω with 40 mV of ripple. It has no filter capacitor; its own slew into its wiring keeps the shortest glitches from it (on the schematic, before its output branch was made four times stronger, it set within 0.4 µs of a dip to 1.2 V at slow_cold). A dip that stays above the re-arm is ridden through in dropout.
 - On a fast input rise a pull-up, and on a fast fall a pull-down, each fed by a MIM from VIN, move the gate with the input.
 
-Two more blocks protect the output:
+Three more blocks protect the output:
 
-- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: 23.0 mA in a 1 Ω short at slow_cold and 38.5 mA at fast_hot, and the output keeps within 2 % up to 20.2 mA at slow_cold from a 1.6 V input (drawn core, CI run).
-- An output clamp (`rolvo_clamp`). An over-voltage booster on fb mirrors the pair's current above a small offset (about 1 % of the output) onto the gate, which bounds the return from dropout and from fast input edges without a comparator's chatter. A release kick, a 1 pF MIM from the output onto an NMOS held to ground through 0.54 MΩ, pulls the gate up when the output climbs by more than about half a volt within a few hundred nanoseconds, as it does when a limited short clears. A dropout floor, an NMOS follower from VIN with its gate on the output, keeps the gate from winding down further than one NMOS Vgs under the output in dropout, so the return from a brown-out starts near the gate's regulating level. In regulation all three carry leakage only, and none sits in the loop.
+- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: LIMIT_SC mA in a 1 Ω short at slow_cold and LIMIT_FH mA at fast_hot, and the output keeps within 2 % up to HEADROOM_SC mA at slow_cold from a 1.6 V input (drawn core, CI run).
+- An output clamp (`rolvo_clamp`). An over-voltage booster on fb mirrors the pair's current above a small offset (about 1 % of the output) onto the gate, which bounds the return from dropout and from fast input edges without a comparator's chatter. A dropout floor, an NMOS follower from VIN with its gate on the output, keeps the gate from winding down further than one NMOS Vgs under the output in dropout, so the return from a brown-out starts near the gate's regulating level. In regulation both carry leakage only, and neither sits in the loop.
+- An output sink. A 1.2 mm NMOS beside the pass device (`rolvo_pass`) takes what the pass device gives beyond the load while the gate closes, so a short or an overload that clears, or a return from dropout, cannot carry the output past 1.32 V. Its drive (`rolvo_sink`, in the core) has two paths into the sink's 1:10 mirror. The level path, a pair on a divider tap that balances at VOUT 1.26 V, sinks in proportion to the over-voltage, but only tens of µA. The rate path takes the output's rising edge through a 2 pF MIM and, above a second tap at VOUT 1.14 V, answers a rise of more than a few mV/µs with a sink current of about 20 times the load capacitor's own. It is class AB: at rest it carries 0.75 µA and the sink 0.1 µA, and in a 1 Ω short released over 5 µs at fast_hot the sink carries 9.5 mA by the time the output reaches 1.24 V. Note that the rate path acts below 1.26 V during a fast rise; in regulation and in any DC state the sink stays off up to 1.27 V. The sink replaces the earlier release kick, which pulled the gate to VIN while the output still recovered from a short and took it down to 0.68 V after the release (failure notes).
 
 ```
  VIN ──┬──────────────┬───────────────────────┬──────────────────┐
@@ -22,27 +23,34 @@ Two more blocks protect the output:
   │  bias   ├───────►│ error amp      ├───┬──►│ pass PMOS    │    │
   │ β-mult. │  VREF─►│ NMOS pair,     │   │   │ 6 mm, sense  │    │
   │ + start │    fb─►│ PMOS mirror,   │   │   │ finger 1/600 │    │
-  └────┬────┘        │ clamp + re-arm,│   │   └──┬───────┬───┘    │
-       │             │ line-step pull-│   │ isense│       ├── VOUT ┼──► 200 pF, 0.2-10 mA
-       │             │ up, pull-down  │   │  ┌───┴────┐  │        │
-       │             └────────────────┘   ├──┤ limit  │  │        │
-       ├─────────────────────────────────►│  └────────┘  │        │
-       │                                  │  ┌────────┐  │        │
-       └─────────────────────────────────►├──┤ clamp: ├◄─┤ fb     │
-                                          │  │ booster│  │        │
-                                          │  │ kick,  │  │        │
-                                          │  │ floor  │  │        │
-                                          │  └────────┘  │        │
-                                          │  ┌────────┐  │        │
-                                          └─►│ Cc ─ Rz├──┤        │   RZ2:0, RREP
-                                             └────────┘  │        │
-                 fb ┌─────────────────────────────────────┐        │
-                ◄───┤ divider: VOUT, trim segments, 15.2k,├────────┘   VT3:0
-                    │ fb, 100k to VSS (rhigh)             │
-                    └─────────────────────────────────────┘
-  rolvo_core = bias + error amplifier + comp + limit + clamp, drawn
-  (layout/rolvo_core.py); pass stage (with its sense finger) and divider
-  stay schematic
+  └────┬────┘        │ clamp + re-arm,│   │   ├──────────────┤    │
+       │             │ line-step pull-│   │   │ sink NMOS    │    │
+       │             │ up, pull-down  │   │   │ 1.2 mm, 1:10 │    │
+       │             └────────────────┘   │   └─┬──┬───────┬─┘    │
+       │                                  │isense│  │sg     ├── VOUT ┼──► 200 pF, 0.2-10 mA
+       │                                  │  ┌───┴──┴─┐    │        │
+       ├─────────────────────────────────►├──┤ limit  │    │        │
+       │                                  │  └────────┘    │        │
+       ├─────────────────────────────────►├──┤ clamp: ├◄───┤ fb     │
+       │                                  │  │ booster│    │        │
+       │                                  │  │ floor  │    │        │
+       │                                  │  └────────┘    │        │
+       │                                  │  ┌────────┐    │        │
+       │                                  └─►│ Cc ─ Rz├────┤        │   RZ2:0, RREP
+       │                                     └────────┘    │        │
+       │                                     ┌────────┐ sg │        │
+       └────────────────────────────────────►│ sink   ├────┘        │
+                                   fbrate,  ►│ drive: │◄─── VOUT    │
+                                   fbsink    │ level, │             │
+                                             │ rate   │             │
+                                             └────────┘             │
+     fb, fbrate, fbsink ┌─────────────────────────────────────┐     │
+                    ◄───┤ divider: VOUT, trim segments, 15.2k,├─────┘   VT3:0
+                        │ fb, 100k to VSS (rhigh)             │
+                        └─────────────────────────────────────┘
+  rolvo_core = bias + error amplifier + comp + limit + clamp + sink drive,
+  drawn (layout/rolvo_core.py); pass stage (with its sense finger and the
+  sink) and divider stay schematic
 ```
 
 ## Results
