@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all gmid test signoff check review-startup crossings rz-ends dropout-full spreads-check plots clean
 
 # MAIN JOB: the typical load step and its table, on the drawn core
-all: layout
+all: extracted
 	signoff sim signoff/rolvo.toml load_step --corner tt
 	cat build/signoff/rolvo.sim.load_step/spec/table.md
 
@@ -29,7 +29,7 @@ signoff: $(VENV)/done
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: gmid test layout rules signoff
+check: gmid test layout extracted rules signoff
 
 # Outside CI: start-up at fast_hot for ramps of 1 to 10 us (design review R3)
 review-startup: $(VENV)/done
@@ -84,9 +84,17 @@ datasheet: $(VENV)/done
 	$(PYTHON) -m rolvo.datasheet --run build/signoff/rolvo --core-run build/signoff/rolvo_core --out doc/datasheet.md
 
 # Drawn core from its netlist, with the kit's PCells (needs klayout and PDK_ROOT)
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extracted
 layout: $(VENV)/done
 	$(PYTHON) layout/rolvo_core.py build/layout
+
+# Magic's extraction of the drawn core (signoff extract), and from it the
+# netlist that signoff/rolvo.toml simulates: the same devices and every
+# capacitor, with the parallel fingers merged (rolvo/fingers.py). The core's
+# own configuration simulates Magic's netlist as it is.
+extracted: layout
+	signoff extract signoff/rolvo_core.toml rolvo_core
+	$(PYTHON) -m rolvo.fingers build/extracted/rolvo_core.spice build/extracted/rolvo_core.merged.spice
 
 layout-plot: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \

@@ -363,3 +363,8 @@ Each failure met while building the circuit, with its cause and fix. Figures are
 - Symptom: the first peak of the input current in the short (`ipeak_ma`, a stretch row) came out 0.5 to 1.3 % higher from a DC start than after the power-up on the drawn core, and up to 2.1 % lower on the schematic. The return from a 2 µs dip to 1.27 V at fast_hot peaked 2.0 mV (0.2 mA) and 6.1 mV (1 mA) lower, and that from a 2 µs dip to 1.3 V at tt, 1 mA, 0.56 mV higher. Every other figure of the 178 deck runs compared (three corners, both netlists, and mismatch samples) stayed within 0.5 mV, 0.5 % or 0.03 µs.
 - Cause: the limit's mirror node `xlim_ld` carries only leakage in regulation and is still settling when the power-up benches reach their event. At fast_hot it sat at 3.179 V 100 µs into the power-up, 3.215 V at 250 µs and 3.231 V in the DC operating point. With the dip moved from 100 to 250 µs after the power-up, the 1 mA peak fell from 1.27936 to 1.27656 V, towards the DC start's 1.27326 V; the DC start's peak did not move when its dip was moved from 25 to 80 µs.
 - Fix: none in the benches. A DC start gives the settled die's figures, and the power-up benches gave those of a die 100 µs after power-up.
+
+## CI over its CPU budget with the sink
+- Symptom: the `.ci/run` of the sink's sources on a clean clone took 273 CPU-minutes (user 270.5, system 2.8 by `time`) against 180, 266 of them in ngspice. The mismatch sets (ten of 30 samples) took 117, the trim 50 and the brown-outs 57.
+- Cause: Magic lists every finger of the core's transistors as a device, so the drawn core simulated as 469 transistors (66 of them dummies tied to VSS) and 4,167 circuit equations, against 190 devices in its schematic. Loading the kit's model for each instance took 18 of the 24 s of a brown-out run at slow_cold; the sink added 57 fingers to that.
+- Fix: `make extracted` merges the parallel fingers of Magic's netlist (`rolvo/fingers.py`): the same nets and size become one device with m equal to the count and the summed junction areas, and the dummies tied to VSS are left out. Every capacitor stays. `signoff/rolvo.toml` names it as the core's `extracted`, and signoff checks it against the schematic and Magic's capacitance. The core is then 130 devices and 1,794 equations. A brown-out run at slow_cold (no mismatch) took 6.9 s instead of 23.6 s of CPU, with the peak within 0.02 mV and the dip within 0.3 mV. In the full run of `signoff/rolvo.toml` ngspice took 84 CPU-minutes instead of 266, and of the figures without mismatch no voltage moved by more than 0.93 mV (`overload_peak`) and no other figure by more than 1.7 % (the µV and nA ripples by up to 2.5 %). A mismatch sample draws once for each merged device, as the schematic does for a multi-finger device, where before each finger drew on its own, so those samples are new draws.
