@@ -294,13 +294,13 @@ The limit, the clamp and the re-arm add modes, so a reviewer that had no part in
    * - G3
      - The 1 Ω short released over 5 to 20 µs at 0.2 mA returned at 1.35 to 1.42 V.
      - medium
-     - None yet. During a slow release the limit still sources its 23 to 39 mA as the output comes back, and the amplifier's wound-down gate and the booster take over only after the output has passed its level; the kick needs a faster rise.
-     - Open. ``make review-protection`` (``short`` with ``trel``, drawn core): 1.435 V at fast_hot with 5 µs, 1.349 V at slow_cold and 1.334 V at fast_hot with 20 µs, 1.327 V at tt with 20 µs. No row gates it.
+     - The output sink (H1 to H10 below). During a slow release the limit still sources its 23 to 39 mA as the output comes back, and the amplifier's wound-down gate and the booster take over only after the output has passed its level; the sink takes the excess.
+     - ``short_peak`` (1, 5 and 20 µs, 0.2 and 10 mA, every corner): 1.280 V at worst (fast_hot, 20 µs, 0.2 mA), and ``release_peak_mismatch`` 1.311 V over 30 samples (fast_hot, 5 µs), ``signoff run signoff/rolvo.toml`` on the drawn core. Before the sink, ``make review-protection`` gave 1.435 V at fast_hot with 5 µs.
    * - G4
      - A 25 Ω overload released over 1 µs returned at 1.32 to 1.35 V, and over 100 ns at 1.52 to 1.57 V (schematic).
      - medium
-     - None yet; with 100 ns it is the fast load release of P5.
-     - Open. ``make review-protection`` (``short`` with ``rshort=25``, drawn core): 1.344 V at slow_cold and 1.321 V at fast_hot with 1 µs, 0.2 mA; 1.685 V at fast_hot and 1.542 V at tt with 100 ns, 0.2 mA; at 10 mA 1.327 V at worst (fast_hot, 100 ns). No row gates it.
+     - The output sink; with 100 ns it is the fast load release of P5.
+     - ``overload_peak`` (1 µs, 0.2 and 10 mA, every corner): 1.275 V at worst (fast_hot, 0.2 mA). The stretch row ``overload_peak_fast`` (100 ns) still misses: 1.331 V at fast_hot, 0.2 mA (``signoff run signoff/rolvo.toml``, drawn core). Before the sink, ``make review-protection`` gave 1.344 V with 1 µs and 1.685 V with 100 ns.
    * - G5
      - The re-arm's hysteresis, too small at fast_hot, let a ramp from a 5 Ω, 100 nF source start several times.
      - medium

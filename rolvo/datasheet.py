@@ -1165,7 +1165,8 @@ class Datasheet:
         return lines + [
             f"The load steps from 10 to 0.2 mA and back with the edge times below (bench load_edge, run "
             f"{self.run.name}). With 1 µs edges the loop follows; with 100 ns edges the output moves before "
-            "the loop can, and the output clamp bounds neither excursion.",
+            "the loop can: the output sink takes part of the rise, and nothing bounds the dip but the "
+            "load capacitor.",
             "",
             *table(["Corner", "Edge", "Highest after 10 to 0.2 mA (V)", "Lowest after 0.2 to 10 mA (V)"], rows),
         ]

@@ -12,7 +12,7 @@ The amplifier also keeps the gate where the pass device needs it when the input 
 
 Three more blocks protect the output:
 
-- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: LIMIT_SC mA in a 1 Ω short at slow_cold and LIMIT_FH mA at fast_hot, and the output keeps within 2 % up to HEADROOM_SC mA at slow_cold from a 1.6 V input (drawn core, CI run).
+- A current limit (`rolvo_limit`). A sense finger of the pass device (1/600) with a cascode that holds its drain at the output level feeds 1/21 of its current against one bias unit; the excess is mirrored 50 times onto the gate. The limit follows the bias current: 23.0 mA in a 1 Ω short at slow_cold and 38.5 mA at fast_hot, and the output keeps within 2 % up to 20.2 mA at slow_cold from a 1.6 V input (drawn core, CI run).
 - An output clamp (`rolvo_clamp`). An over-voltage booster on fb mirrors the pair's current above a small offset (about 1 % of the output) onto the gate, which bounds the return from dropout and from fast input edges without a comparator's chatter. A dropout floor, an NMOS follower from VIN with its gate on the output, keeps the gate from winding down further than one NMOS Vgs under the output in dropout, so the return from a brown-out starts near the gate's regulating level. In regulation both carry leakage only, and neither sits in the loop.
 - An output sink. A 1.2 mm NMOS beside the pass device (`rolvo_pass`) takes what the pass device gives beyond the load while the gate closes, so a short or an overload that clears, or a return from dropout, cannot carry the output past 1.32 V. Its drive (`rolvo_sink`, in the core) has two paths into the sink's 1:10 mirror. The level path, a pair on a divider tap that balances at VOUT 1.26 V, sinks in proportion to the over-voltage, but only tens of µA. The rate path takes the output's rising edge through a 2 pF MIM and, above a second tap at VOUT 1.14 V, answers a rise of more than a few mV/µs with a sink current of about 20 times the load capacitor's own. It is class AB: at rest it carries 0.75 µA and the sink 0.1 µA, and in a 1 Ω short released over 5 µs at fast_hot the sink carries 9.5 mA by the time the output reaches 1.24 V. Note that the rate path acts below 1.26 V during a fast rise; in regulation and in any DC state the sink stays off up to 1.27 V. The sink replaces the earlier release kick, which pulled the gate to VIN while the output still recovered from a short and took it down to 0.68 V after the release (failure notes).
 
@@ -55,68 +55,90 @@ Three more blocks protect the output:
 
 ## Results
 
-The core is drawn (`layout/rolvo_core.py`, 252.6 × 326.1 µm, 82,360 µm², 181 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS. Every bench of `signoff/rolvo.toml` that holds the core simulates it from its Magic extraction (5.0 pF of wiring), with the pass device and the divider as schematics; `trim_switches` holds the comp network as a schematic of its own, which at DC differs from the capacitance-only extraction in nothing. The extracted column below is the CI run, `signoff run signoff/rolvo.toml`. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` on the same sources. The generated datasheet (`doc/datasheet.md`) gives every row with its corner, conditions and source.
+The core is drawn (`layout/rolvo_core.py`, 255.6 × 392.5 µm, 100,310 µm², 193 devices). It passes the kit's DRC and LVS, and `signoff run signoff/rolvo_core.toml` ends SIGNOFF PASS on Magic's extraction. Every bench of `signoff/rolvo.toml` that holds the core simulates that extraction (5.19 pF of wiring) with its parallel fingers merged (`make extracted`, `rolvo/fingers.py`: 469 fingers become 130 devices, 66 dummies tied to VSS are left out, and every capacitor stays), with the pass stage (pass device, sense finger and sink) and the divider as schematics. Without mismatch, the merge moved no voltage figure of the full run by more than 0.93 mV and no other figure by more than 1.7 % (the µV and nA ripples by up to 2.5 %), at a third of the CPU (design failures, "CI over its CPU budget with the sink"). `trim_switches` holds the comp network as a schematic of its own, which at DC differs from the capacitance-only extraction in nothing.
 
-Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives). The benches run at mid codes (VT 8, RZ 3), except `loop` and `model`, which set the RZ code that the tester would set from the die's replica, and `trim`, which trims the die. The worst corner is given, and mismatch rows take 30 fixed-seed samples.
+The extracted column below is `signoff run signoff/rolvo.toml` of these sources on this machine, which CI repeats. The schematic column is `signoff sim signoff/rolvo.toml … --schematic` of every bench on the same circuits (`build/sch_run`). The generated datasheet (`doc/datasheet.md`) gives every row with its corner, conditions and source.
+
+Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and fast_hot (ff, 3.3 V, 105 °C, bcs passives). The benches run at mid codes (VT 8, RZ 3), except `loop` and `model`, which set the RZ code that the tester would set from the die's replica, and `trim`, which trims the die. The worst corner is given, and mismatch rows take 30 fixed-seed samples. "missed" marks a row under its limit; every such row but `release_dip` is a stretch row.
 
 | Row | Limit | Schematic | Extracted | Where (extracted) |
 |---|---|---|---|---|
-| Output error through the load step, tt | ≤ 12 mV | 2.54 mV | 2.56 mV | tt |
-| Output error through the load step | ≤ 24 mV | 2.76 mV | 2.77 mV | fast_hot |
-| Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1956 V | 1.1951 V | slow_cold sample 11 |
-| Highest output after trim, the same | ≤ 1.212 V | 1.2054 V | 1.2059 V | slow_cold sample 2 |
-| Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) | | 1.1892 to 1.2075 V | 1.1862 to 1.2111 V | slow_cold to fast_hot |
-| Dropout at 10 mA (the pass device with the dropout floor, read on a 7 mV/µs ramp) | ≤ 300 mV | 159.9 mV | 159.7 mV | slow_cold temp=-40 |
-| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | 162.1 mV (53 of 60 runs finish) | 163.3 mV | slow_cold temp=-40 sample 6 |
-| Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 69.8° (17 of 18 runs finish) | 66.9° | fast_hot iload=0.2m |
+| Output error through the load step, tt | ≤ 12 mV | 2.47 mV | 2.48 mV | tt |
+| Output error through the load step | ≤ 24 mV | 2.63 mV | 2.64 mV | fast_hot |
+| Lowest output after trim, over 1.6 to 3.3 V and −40 to 105 °C, 30 samples a corner | ≥ 1.188 V | 1.1952 V | 1.1952 V | tt sample 9 |
+| Highest output after trim, the same | ≤ 1.212 V | 1.2049 V | 1.2054 V | tt sample 30 |
+| Untrimmed output at 27 °C, 1.8 V, mean ± 3σ of 30 samples (stretch, no limit) |  | 1.1886 to 1.2081 V | 1.1867 to 1.2099 V | tt, 3sigma of 30 samples |
+| Dropout at 10 mA (the pass device with the dropout floor, read on a 7 mV/µs ramp) | ≤ 300 mV | 159.9 mV | 160.0 mV | slow_cold temp=-40 |
+| Dropout at 10 mA, 30 mismatch samples | ≤ 300 mV | not measured | 162.7 mV | slow_cold temp=-40 sample 24 |
+| Phase margin, 0.2 to 10 mA, trimmed Rz | ≥ 45° | 68.9° | 65.9° | fast_hot iload=0.2m |
 | PSRR at DC, 1 mA | ≥ 45 dB | 58.5 dB | 58.5 dB | slow_cold |
-| PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.1 dB | 23.0 dB | slow_cold |
-| Ground current, no load | ≤ 60 µA | 37.40 µA | 37.40 µA | tt |
-| Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 55.8 µs | 60.7 µs | slow_cold ramp=1u |
-| Highest output during start-up | ≤ 1.32 V | 1.2010 V | 1.2010 V | slow_cold ramp=1m |
-| Core current after the ramp | ≥ 10 µA | 19.2 µA | 19.1 µA | slow_cold ramp=1u |
-| Model phase margin against the transistors', 1 mA (model) | ≤ 5° | 0.86° | 1.65° | fast_hot |
-| Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.3 mV | 39.2 mV | slow_cold |
+| PSRR at 100 kHz, 1 mA | ≥ 20 dB | 23.2 dB | 23.0 dB | slow_cold |
+| Ground current, no load | ≤ 60 µA | 38.35 µA | 38.35 µA | tt |
+| Start-up time after the input ramp (1 µs, 1 ms) | ≤ 100 µs | 55.9 µs | 56.4 µs | slow_cold ramp=1u |
+| Highest output during start-up | ≤ 1.32 V | 1.2112 V | 1.2113 V | fast_hot ramp=1u |
+| Core current after the ramp | ≥ 10 µA | 19.3 µA | 19.3 µA | slow_cold ramp=1u |
+| Model phase margin against the transistors', 1 mA (model) | ≤ 5° | 1.47° | 2.54° | fast_hot |
+| Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.7 mV | 39.7 mV | slow_cold |
 | Trimmed yield, 1,000 model dies a corner (stretch, model) | ≥ 99 % | 100 % | 100 % | tt |
-| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row) | ≤ 1.32 V | 1.2658 V | 1.2854 V | tt iload=0.2m |
-| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.1399 V | 1.1075 V | slow_cold iload=10m |
-| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.0966 V | 1.0926 V | slow_cold iload=0.2m |
-| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.2808 V | 1.2994 V | slow_cold dip=1.3 hold=10u iload=1m |
-| Back in regulation after a brown-out (own row) | ≤ 100 µs | 53.2 µs | 50.6 µs | slow_cold dip=1.0 hold=100u iload=10m |
-| Highest output after 20 µs dips to 1.32, 1.34, 1.37 V, 10 mA (own row) | ≤ 1.32 V | 1.2686 V | 1.2842 V | slow_cold dip=1.34 hold=20u iload=10m tail=20u |
-| Highest output after 2 µs dips to 1.2, 1.27, 1.3 V, 0.2 and 1 mA (own row) | ≤ 1.32 V | 1.2795 V | 1.3173 V | slow_cold dip=1.27 hold=2u iload=0.2m |
-| Highest output after a brown-out, slow corner at 105 °C, 10 mA (own row) | ≤ 1.32 V | 1.2727 V | 1.2901 V | slow_cold dip=1.3 hold=20u iload=10m temp=105 |
-| Highest output after a 1.34 V dip, slow corner at 105 °C, 30 samples (own row) | ≤ 1.32 V | 1.2777 V | 1.2970 V | slow_cold dip=1.34 hold=20u iload=10m tail=20u temp=105 sample 24 |
+| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row) | ≤ 1.32 V | 1.2681 V | 1.2855 V | tt iload=0.2m |
+| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.1389 V | 1.0970 V | slow_cold iload=10m |
+| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.1344 V | 1.1311 V | fast_hot iload=0.2m |
+| Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.2850 V | 1.2918 V | slow_cold dip=1.3 hold=100u iload=1m |
+| Back in regulation after a brown-out (own row) | ≤ 100 µs | 53.2 µs | 48.1 µs | slow_cold dip=1.0 hold=100u iload=10m |
+| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs, slow corner at 105 °C (own row) | ≥ 1.08 V | 1.1137 V | 1.1122 V | slow_cold iload=0.2m temp=105 |
 | Input current, output shorted through 1 Ω (own row) | ≤ 50 mA | 38.5 mA | 38.5 mA | fast_hot iload=10m |
-| Input current in the short, fast_hot, 30 samples (own row) | ≤ 50 mA | 43.1 mA | 41.3 mA | fast_hot iload=10m sample 24 |
-| First peak of the input current in the short (stretch) | ≤ 50 mA | 123 mA | 135 mA | slow_cold iload=10m |
-| Ripple of the input current in the short (own row) | ≤ 1 mA | 0.00010 mA | 0.00013 mA | tt iload=0.2m |
-| Highest output after the short is released over 1 µs (own row) | ≤ 1.32 V | 1.2016 V | 1.2016 V | slow_cold iload=0.2m |
-| Output current at a 2 % fall, VIN 1.6 V (own row) | ≥ 15 mA | 19.8 mA | 20.2 mA | slow_cold |
+| Input current in the short, fast_hot, 30 samples (own row) | ≤ 50 mA | 44.7 mA | 42.7 mA | fast_hot iload=10m sample 30 |
+| First peak of the input current in the short (stretch) | ≤ 50 mA | 122 mA, missed | 137 mA, missed | slow_cold iload=10m |
+| Ripple of the input current in the short (own row) | ≤ 1 mA | 0.00015 mA | 0.00009 mA | fast_hot iload=10m |
+| Highest output after the 1 Ω short is released over 1, 5 and 20 µs (own row) | ≤ 1.32 V | 1.2841 V | 1.2798 V | fast_hot iload=0.2m trel=20u |
+| Highest output after a 25 Ω overload is released over 1 µs (own row) | ≤ 1.32 V | 1.2703 V | 1.2751 V | fast_hot iload=0.2m rshort=25 trel=1u |
+| Lowest output after the 1 Ω short is released over 1, 5 and 20 µs (own row) | ≥ 1.08 V | 0.5401 V, missed | 0.5074 V, missed | slow_cold iload=10m trel=1u |
+| Lowest output after the 25 Ω overload is released over 1 µs (own row) | ≥ 1.08 V | 1.1399 V | 1.1101 V | slow_cold iload=10m rshort=25 trel=1u |
+| Highest output after the short is released over 5 µs, fast_hot, 0.2 mA, 30 samples (own row) | ≤ 1.32 V | 1.3125 V | 1.3108 V | fast_hot iload=0.2m trel=5u sample 30 |
+| Highest output after the 25 Ω overload is released over 100 ns (stretch) | ≤ 1.32 V | 1.3385 V, missed | 1.3309 V, missed | fast_hot iload=0.2m rshort=25 trel=100n |
+| Output current at a 2 % fall, VIN 1.6 V (own row) | ≥ 15 mA | 19.7 mA | 20.2 mA | slow_cold |
 | The same, slow corner at 105 °C (own row) | ≥ 15 mA | 29.2 mA | 29.7 mA | slow_cold temp=105 |
-| The same, slow_cold, 30 samples (own row) | ≥ 15 mA | 17.9 mA | 18.5 mA | slow_cold sample 14 |
-| Lowest output through a 2 µs dip of VIN to 1.3 V (own row) | ≥ 1.08 V | 1.1344 V | 1.1289 V | slow_cold iload=10m |
-| Highest output after that dip (own row) | ≤ 1.32 V | 1.2342 V | 1.2471 V | slow_cold iload=1m |
+| The same, slow_cold, 30 samples (own row) | ≥ 15 mA | 17.9 mA | 18.9 mA | slow_cold sample 2 |
+| Lowest output through a 2 µs dip of VIN to 1.3 V (own row) | ≥ 1.08 V | 1.1346 V | 1.1245 V | slow_cold iload=10m |
+| Highest output after that dip (own row) | ≤ 1.32 V | 1.2352 V | 1.2489 V | slow_cold iload=1m |
 | Restarts on a slow input ramp with ripple (own row) | 0 | 0 | 0 | tt |
-| Highest output, load 10 → 0.2 mA, 1 µs and 100 ns edges (stretch) | ≤ 1.32 V | 1.3507 V | 1.4119 V | slow_cold edge=100n |
-| Lowest output, load 0.2 → 10 mA, 1 µs and 100 ns edges (stretch) | ≥ 1.0 V | 0.8099 V | 0.7966 V | fast_hot edge=100n |
-| Output ripple, no load (own row) | ≤ 1 mV | 2.4e-05 mV | 6.8e-05 mV | slow_cold |
-| Ground current, no load, every corner (stretch) | ≤ 60 µA | 55.5 µA | 55.5 µA | fast_hot |
+| Highest output after 20 µs dips to 1.32, 1.34, 1.37 V, 10 mA (own row) | ≤ 1.32 V | 1.2707 V | 1.2791 V | fast_hot dip=1.32 hold=20u iload=10m tail=20u |
+| Highest output after 2 µs dips to 1.2, 1.27, 1.3 V, 0.2 and 1 mA (own row) | ≤ 1.32 V | 1.2813 V | 1.3050 V | slow_cold dip=1.27 hold=2u iload=0.2m |
+| The 2 µs dip to 1.27 V at 0.2 mA, slow_cold, 30 samples (own row) | ≤ 1.32 V | not measured | 1.3169 V | slow_cold dip=1.27 hold=2u iload=0.2m sample 10 |
+| Highest output after a brown-out, slow corner at 105 °C, 10 mA (own row) | ≤ 1.32 V | 1.2734 V | 1.2825 V | slow_cold dip=1.34 hold=20u iload=10m temp=105 |
+| Highest output after a 1.34 V dip, slow corner at 105 °C, 30 samples (own row) | ≤ 1.32 V | 1.2807 V | 1.2901 V | slow_cold dip=1.34 hold=20u iload=10m tail=20u temp=105 sample 10 |
+| Highest output, load 10 → 0.2 mA, 1 µs and 100 ns edges (stretch) | ≤ 1.32 V | 1.3231 V, missed | 1.3261 V, missed | slow_cold edge=100n |
+| Lowest output, load 0.2 → 10 mA, 1 µs and 100 ns edges (stretch) | ≥ 1.0 V | 0.8076 V, missed | 0.7963 V, missed | fast_hot edge=100n |
+| Output ripple, no load (own row) | ≤ 1 mV | 2.4e-05 mV | 6.7e-05 mV | slow_cold |
+| Ground current, no load, every corner (stretch) | ≤ 60 µA | 57.1 µA | 57.1 µA | fast_hot |
 | Trim switch resistance, VT 0, 8, 15 (own row) | ≤ 100 Ω | 52.9 Ω | 52.9 Ω | slow_cold vt=0 |
 | Divider ratio against its code, VT 0, 1, 2, 4, 8, 15 (own row) | ≤ 0.5 step | 0.45 step | 0.45 step | fast_hot vt=0 |
 | Trim switch resistance, RZ 0, 3, 7 (own row) | ≤ 100 Ω | 21.6 Ω | 21.6 Ω | slow_cold rz=3 |
 | Rz against the replica, RZ 0, 1, 2, 4, 7 (own row) | ≤ 0.5 step | 0.24 step | 0.24 step | fast_hot rz=0 |
-| PSRR at DC, 30 samples (own row) | ≥ 45 dB | 50.5 dB | 50.3 dB | slow_cold sample 21 |
-| PSRR at 100 kHz, 30 samples (own row) | ≥ 20 dB | 22.7 dB | 22.5 dB | slow_cold sample 14 |
-| Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.5 µs | 74.2 µs | slow_cold ramp=1u sample 30 |
-| Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.2051 V | 1.2094 V | slow_cold ramp=1u sample 5 |
-| Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 18.3 µA | 18.2 µA | slow_cold ramp=1m sample 6 |
+| PSRR at DC, 30 samples (own row) | ≥ 45 dB | 50.6 dB | 52.7 dB | slow_cold sample 17 |
+| PSRR at 100 kHz, 30 samples (own row) | ≥ 20 dB | 22.7 dB | 22.7 dB | slow_cold sample 9 |
+| Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.6 µs | 64.8 µs | slow_cold ramp=1u sample 6 |
+| Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.2126 V | 1.2142 V | slow_cold ramp=1u sample 6 |
+| Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 18.9 µA | 18.8 µA | slow_cold ramp=1m sample 11 |
 
-The schematic column comes from `signoff sim signoff/rolvo.toml` of every bench with `--schematic` on these circuits; `loop`, `psrr`, `line_step`, `glitch` and `brownout` were run again after their decks last changed. On the schematic two kinds of run do not finish, and the column says so where it applies: the loop at slow_cold, 0.2 mA falls back to a transient operating point (fresh review of the protection, G8), and 7 of the 60 dropout mismatch runs stop with "timestep too small" at the re-arm (design failures). The drawn core finishes all of them. The model rows compare the model with the same run's transistors, and the yield comes from the model alone.
+On the schematic two mismatch sets do not finish, and their rows are not measured there: 6 of the 60 dropout runs and 6 of the 30 runs of the 2 µs dip to 1.27 V stop with "timestep too small" (at the re-arm, design failures). The drawn core finishes all of them. The model rows compare the model with the same run's transistors, and the yield comes from the model alone.
 
-The unity-gain frequency at 1 mA is 1.52 MHz at slow_cold, 2.21 MHz at tt and 2.99 MHz at fast_hot (extracted, `signoff sim … loop`). The dropout rows now measure the pass device, not the re-arm, which falls at about 1.25 V, below every dropout point. In dropout the amplifier pulls the gate down until the dropout floor holds it one NMOS Vgs under the output, so at 10 mA the figure is set by the pass device with its gate at that floor: about 160 mV at the slow corner, where the CI run before the floor was added, with the gate near ground, read about 100 mV. The bench powers the die up at 1.8 V and ramps VIN down at 7 mV/µs from there; the 2 % fall is counted from the output at 1.8 V. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
+The unity-gain frequency at 1 mA is 1.51 MHz at slow_cold, 2.21 MHz at tt and 2.98 MHz at fast_hot (extracted, the `model` bench of the run above). The dropout rows measure the pass device, not the re-arm, which falls at about 1.25 V, below every dropout point. In dropout the amplifier pulls the gate down until the dropout floor holds it one NMOS Vgs under the output, so at 10 mA the figure is set by the pass device with its gate at that floor: about 160 mV at the slow corner. The bench starts the die regulating at 1.8 V and ramps VIN down at 7 mV/µs from there, and stops once the output is under 1.1 V (`make dropout-full` runs the ramp on to 1.15 V); the 2 % fall is counted from the output at 1.8 V. Main curves of the extracted run are in `doc/plots/` (made by `make plots`), with a picture of the drawn core.
 
-`signoff/pending`, which CI prints, is empty: every row of `signoff/rolvo.toml` is met on the drawn core, and every row, cell and fault of the specification is built. The two brown-out rows that stood there are met since the dropout floor was added; their attempts stay in `doc/attempts/`. Three stretch rows miss and are printed as such: the first 0.2 µs of the short (`limit_peak`, up to 135 mA while the limit takes over) and the load step with 100 ns edges (`load_edge_peak` and `load_edge_dip`, 1.41 V and 0.80 V). Two cases of the fresh review have no row and are not met (`make review-protection`, outside CI): a 1 Ω short released over 5 or 20 µs at 0.2 mA returns at up to 1.435 V, and a 25 Ω overload released over 1 µs at 0.2 mA at up to 1.344 V, over 100 ns at up to 1.685 V (G3, G4 in the design review).
+The output sink against the load step's edge time (`load_edge`, extracted; the figures without the sink are the last CI run before it, with the release kick and the same benches):
+
+| Corner | Edge | Highest after 10 to 0.2 mA, without the sink | with the sink | Lowest after 0.2 to 10 mA, with the sink |
+|---|---|---|---|---|
+| tt | 1 µs | 1.252 V | 1.242 V | 1.113 V |
+| tt | 100 ns | 1.378 V | 1.318 V | 0.824 V |
+| slow_cold | 1 µs | 1.247 V | 1.239 V | 1.120 V |
+| slow_cold | 100 ns | 1.412 V | 1.326 V | 0.844 V |
+| fast_hot | 1 µs | 1.259 V | 1.247 V | 1.105 V |
+| fast_hot | 100 ns | 1.384 V | 1.322 V | 0.796 V |
+
+The sink takes the peak after a 100 ns release from 1.38 to 1.41 V down to 1.32 to 1.33 V, under 1.32 V at tt only: the stretch rows `load_edge_peak` (1.326 V at slow_cold) and `overload_peak_fast` (the 25 Ω overload released over 100 ns, 1.331 V at fast_hot) still miss, by 6 and 11 mV, and the sink does nothing for the dip (`load_edge_dip`, 0.796 V), where only the load capacitor carries the first 100 ns. The first 0.2 µs of the short (`limit_peak`, 137 mA while the limit takes over) misses as before.
+
+`signoff/pending`, which CI prints, holds one row, `rolvo:spec:release_dip`, unmet after three recorded attempts (`doc/attempts/release_dip-1.md` to `-3.md`): after a 1 Ω short released over 1 µs at 10 mA the output falls to 0.507 V at slow_cold (0.99 V at fast_hot, 0.2 mA), against at least 1.08 V. The output still climbs out of the short when the release ends, its rise couples through Cc onto the gate and cuts the pass current below the load, and the amplifier's 20 µA tail restores the gate at about 0.5 V/µs. The 25 Ω overload's release holds (`release_dip_overload`, 1.110 V). Every other row of `signoff/rolvo.toml` is met on the drawn core, and every row, cell and fault of the specification is built. The signoff verdict of that configuration is therefore SIGNOFF OPEN, not PASS.
 
 The planted faults are patches that the faults check of each configuration applies to a copy, and each must fail its item:
 
@@ -124,11 +146,13 @@ The planted faults are patches that the faults check of each configuration appli
 |---|---|---|---|
 | Start-up device of the bias tied off | `tests/faults/bias_start_cut.patch` | `bias_start` of `signoff/rolvo_core.toml` | the bias stays at zero current |
 | Bias group's guard ring drawn without ties | `tests/faults/nmos_ring_ties.patch` | the kit's DRC (LU.b), and `make rules` | 47.6 µm from a tie, against 20 µm |
-| One Cc device on a misspelled node | `tests/faults/cc_misspelled.patch` | `phase_margin` of `signoff/rolvo.toml` | 44.5° at fast_hot, 0.2 mA (71.1° without it) when it was entered; in the last full run 39.96° (66.9° without it). The model's phase margin at tt, 1 mA fell from 104.3° to 80.6° when it was entered |
+| One Cc device on a misspelled node | `tests/faults/cc_misspelled.patch` | `phase_margin` of `signoff/rolvo.toml` | 44.5° at fast_hot, 0.2 mA (71.1° without it) when it was entered; in the last full run 38.73° (65.9° without it). The model's phase margin at tt, 1 mA fell from 104.3° to 80.6° when it was entered |
 
-The design review (`doc/design_review.rst`) records the cases that hold with thin margins or cost margin elsewhere:
-- the 2 µs dip to 1.27 V at slow_cold, 0.2 mA returns at 1.317 V, 2.7 mV inside `brownout_peak_light`;
-- the booster's rest leakage lowers PSRR at DC at slow_cold from 65.9 to 58.5 dB and the phase margin at fast_hot, 0.2 mA from 71.6 to 69.8° (schematic; 66.9° on the drawn core), both still well inside their rows;
+The design review (`doc/design_review.rst`) records the cases that hold with thin margins or cost margin elsewhere (figures from the extracted run above):
+- the 2 µs dip to 1.27 V at slow_cold, 0.2 mA returns at 1.305 V on the typical die and at 1.317 V on the worst of 30 mismatch samples (`brownout_peak_light_mismatch`, 3.1 mV inside its limit);
+- the 1 Ω short released over 5 µs at fast_hot, 0.2 mA returns at up to 1.311 V over 30 samples (`release_peak_mismatch`, 9.2 mV inside);
+- the booster's rest leakage lowers PSRR at DC at slow_cold from 65.9 to 58.5 dB and the phase margin at fast_hot, 0.2 mA from 71.6 to 69.8° (schematic; 65.9° on the drawn core), both still well inside their rows. The booster stays, because one release row (`release_dip`) is not met yet; the release kick was removed, since it caused the deepest dips (0.68 V) once the sink bounded the peaks;
+- the sink's rest current adds 0.95 µA at tt (38.35 µA against 37.40 µA before it), inside the 1 µA that it was given;
 - a load step that lands on a fast input edge;
 - line-step dips under mismatch;
 - after a dip to 0.4 V at tt and slow_cold, the drawn core's clamp lets go 1.4 to 3.8 µs after the return, not after its delay (the output stays at or below 1.213 V).
@@ -176,7 +200,7 @@ Each die is trimmed once by `rolvo/tester.py`, at 27 °C, VIN 1.8 V and 1 mA, wh
 
 1. Before the die is powered, the tester forces 100 µA into RREP from a 100 MΩ source through the probe's contact and reads the pin with a 10 MΩ meter.
 2. The RZ code comes from the table below.
-3. The die is powered up at VT 8, and VT is binary-searched on the measured VOUT. The codes on both sides of the crossing are then read, and the one nearer 1.200 V is kept. An end code more than half a step (3 mV) off is flagged.
+3. The die is started regulating at VT 8 (a DC start, described below), and VT is binary-searched on the measured VOUT. The codes on both sides of the crossing are then read, and the one nearer 1.200 V is kept. An end code more than half a step (3 mV) off is flagged.
 
 Rz is (13 + code) dR and the replica 16 dR of the same rppd, so a replica read as R gives Rz = (13 + code) R/16. Rz equals the replica's nominal R0 (3702.1 Ω, four units at typical rppd and 27 °C) at code 16 R0/R − 13, and the nearest code changes where that value is a half, at R = 16 R0/(13.5 + code).
 
@@ -193,7 +217,7 @@ Rz is (13 + code) dR and the replica 16 dR of the same rppd, so a replica read a
 
 Code 7 holds Rz for rppd 20 % low and code 0 for 23 % high. The trim holds Rz, not Rz·Cc, since the MIM spread of Cc is not measured.
 
-The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of the regulating die, because the bias has a zero-current state and the clamp a latch. The die is powered up once, by a 120 µs transient at 27 °C. The run that sweeps VIN at 27 °C then sweeps the temperature in 1 °C steps to −40 and to 105 °C, and the last point of each temperature sweep gives the node voltages for the sweep of VIN at that temperature. If that run needs gmin or source stepping, it is repeated without the temperature sweeps, and the die is powered up at −40 and 105 °C instead. One die takes 9 or 10 simulations (the replica, the power-up, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 17 s of CPU on the extracted core. With a power-up at each temperature it took 11 or 12 simulations and about 30 s. Both ways gave the 90 trimmed dies the same codes and figures, and their readings at the check points agreed within 0.1 µV. A power-up that stops with "timestep too small" is run once more with finer steps. All four supplies are read, because the output is not monotonic in VIN: in the run before that change, 210 of the 270 curves (90 dies at three temperatures) had a point between the ends, up to 15 µV, outside the span of the two ends. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
+The sign-off bench `trim` runs the tester on every die, then reads VOUT at 1 mA over VIN of 1.6, 1.8, 2.5 and 3.3 V at −40, 27 and 105 °C with the chosen codes. Each operating point of ngspice starts from node voltages of the regulating die, because the bias has a zero-current state and the clamp a latch. The die is started once at 27 °C, from a DC operating point that the holds of `benches/regulating.inc` keep in the regulating state, or by a 120 µs power-up where ngspice refuses that start or it lands off regulation. The run that sweeps VIN at 27 °C then sweeps the temperature in 1 °C steps to −40 and to 105 °C, and the last point of each temperature sweep gives the node voltages for the sweep of VIN at that temperature. If that run needs gmin or source stepping, it is repeated without the temperature sweeps, and the die is powered up at −40 and 105 °C instead. One die takes 9 or 10 simulations (the replica, the start, up to five operating points for the search, and a DC sweep of VIN at each temperature), about 11 s of CPU on the merged extraction of the core (33 s with one device a finger). With a power-up at each temperature it took 11 or 12 simulations. Both ways gave the 90 trimmed dies the same codes and figures, and their readings at the check points agreed within 0.1 µV. A power-up that stops with "timestep too small" is run once more with finer steps. All four supplies are read, because the output is not monotonic in VIN: in the run before that change, 210 of the 270 curves (90 dies at three temperatures) had a point between the ends, up to 15 µV, outside the span of the two ends. The `loop` bench reads the replica in the same way and sets the RZ code from the same table, and so does the `model` bench.
 
 ## Loop model
 
@@ -221,7 +245,7 @@ The project needs, on the machine: GNU make, Python 3.11 with venv, ngspice 45 w
 
 ```
 make          # main job: draws the core, then the typical load step and its table
-make check    # tests, gm/ID tables, layout, own rule check and signoff run on every configuration (what CI runs)
+make check    # tests, gm/ID tables, layout and its merged extraction, own rule check and signoff run on every configuration (what CI runs)
 ```
 
 Both set up a Python environment in `build/venv` from `requirements.txt` first. The other targets:
@@ -229,13 +253,14 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 | Target | What it does |
 |---|---|
 | `make layout` | draws `rolvo_core` into `build/layout/rolvo_core.gds` from `circuits/rolvo_core.spice` |
+| `make extracted` | Magic's extraction of the drawn core (`signoff extract`), and `build/extracted/rolvo_core.merged.spice` from it with the parallel fingers merged (`rolvo/fingers.py`), which `signoff/rolvo.toml` simulates |
 | `make rules` | measures LU.b and the wide-metal spacing rules on that GDS with `rolvo/rules.py` |
 | `make layout-plot` | renders `doc/plots/rolvo_core_layout.png` |
 | `make gmid` | writes the gm/ID tables to `build/gmid/`, from which the device sizes were taken |
 | `make test` | runs the unit tests alone |
-| `make crossings` | outside CI: each block's short bench at the crossings of the corner ranges |
+| `make crossings` | outside CI: each block's short bench at the crossings of the corner ranges (124 CPU-minutes) |
+| `make dropout-full` | outside CI: the dropout ramp at slow_cold down to 1.15 V, through the re-arm |
 | `make review-startup` | outside CI: start-up at fast_hot for input ramps of 1 to 10 µs |
-| `make review-protection` | outside CI: the short released over 5 and 20 µs, and a 25 Ω overload released over 1 µs and 100 ns |
 | `make rz-ends` | outside CI: the loop at RZ codes 0 and 7 at fast_hot and slow_cold, 0.2 mA |
 | `make spreads-check` | refits the yield population's spreads from the last full run's trimmed dies and compares them with `model/spreads.toml` (CI runs it) |
 | `make plots` | main curves in `doc/plots/` from the last full run of `signoff/rolvo.toml` |
@@ -248,7 +273,7 @@ Both set up a Python environment in `build/venv` from `requirements.txt` first. 
 | `circuits/` | one hand-written SPICE subcircuit per block |
 | `benches/` | ngspice testbenches, one per figure group, and the shared fixture |
 | `layout/` | the gdstk script that draws the core, and its PCell and plot helpers |
-| `rolvo/` | gm/ID sweep, measurements, the small-signal bench runner, the tester, the model bench, the yield population, the rule check, plots and the datasheet |
+| `rolvo/` | gm/ID sweep, the finger merge of the extraction, measurements, the small-signal bench runner, the tester, the model bench, the yield population, the rule check, plots and the datasheet |
 | `model/` | the Verilog-A loop model, and the spreads of the trimmed dies that the yield population draws from (generated) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet (generated), design review, design failures, the attempt records of unmet rows, plots |
