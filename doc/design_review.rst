@@ -295,7 +295,7 @@ The limit, the clamp and the re-arm add modes, so a reviewer that had no part in
      - The 1 Ω short released over 5 to 20 µs at 0.2 mA returned at 1.35 to 1.42 V.
      - medium
      - The output sink (H1 to H10 below). During a slow release the limit still sources its 23 to 39 mA as the output comes back, and the amplifier's wound-down gate and the booster take over only after the output has passed its level; the sink takes the excess.
-     - ``short_peak`` (1, 5 and 20 µs, 0.2 and 10 mA, every corner): 1.280 V at worst (fast_hot, 20 µs, 0.2 mA), and ``release_peak_mismatch`` 1.311 V over 30 samples (fast_hot, 5 µs), ``signoff run signoff/rolvo.toml`` on the drawn core. Before the sink, ``make review-protection`` gave 1.435 V at fast_hot with 5 µs.
+     - ``short_peak`` (1, 5 and 20 µs, 0.2 and 10 mA, every corner): 1.280 V at worst (fast_hot, 20 µs, 0.2 mA), and ``release_peak_mismatch`` 1.311 V over 30 samples (fast_hot, 5 µs), ``signoff run signoff/rolvo.toml`` on the drawn core. Before the sink, ``make review-protection`` (a target since replaced by these rows) gave 1.435 V at fast_hot with 5 µs.
    * - G4
      - A 25 Ω overload released over 1 µs returned at 1.32 to 1.35 V, and over 100 ns at 1.52 to 1.57 V (schematic).
      - medium

@@ -159,40 +159,38 @@ The design review (`doc/design_review.rst`) records the cases that hold with thi
 
 ## Simulation time in CI
 
-CI spends 172 CPU-minutes in ngspice, against a budget of 180 (the landed CI before the protection spent about 154). The table is the sum of every ngspice process's CPU time, by bench, in the `.ci/run` of these sources on a clean clone on this machine (8 runs at a time on 8 cores), read from `/proc` while they ran. That run took 25 minutes in all.
+The whole `.ci/run` of these sources on a clean clone with an empty HOME took 105.3 CPU-minutes (user 103.5, system 1.9, by `time`), against a budget of 180, and 16.3 minutes on this machine's 8 cores. It was not run on 2 cores, where it would take at least 53 minutes (the CPU time over two), against CI's 120. ngspice took 97.6 of them. The table is the sum of every ngspice process's CPU time, by bench, in that run, read from `/proc` while they ran (runs counts each ngspice process; a trim die takes 9 or 10).
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| rolvo | `trim` (90 dies) | 90 | 35.8 |
-| rolvo | `brownout` | 98 | 32.9 |
-| rolvo | `dropout` | 62 | 22.6 |
-| rolvo | `short` | 36 | 11.9 |
-| rolvo | `startup` | 36 | 11.8 |
-| rolvo | `core_start` | 36 | 9.6 |
-| rolvo | `limit` | 34 | 8.0 |
-| rolvo | `psrr` | 33 | 7.5 |
-| rolvo | `line_step` | 6 | 5.3 |
-| rolvo | `load_edge` | 6 | 5.3 |
-| rolvo | `loop`, again in the planted fault `cc_misspelled` | 18 | 4.3 |
-| rolvo | `loop` | 18 | 3.9 |
-| rolvo | `rearm` | 3 | 3.1 |
-| rolvo | `model` | 3 | 3.0 |
-| rolvo | `load_step` | 3 | 2.0 |
-| rolvo | `glitch` | 6 | 1.8 |
-| rolvo | `iq` | 3 | 1.5 |
-| rolvo_core | `core_start`, and again in its planted fault | 12 | 2.1 |
+| rolvo | `brownout` | 128 | 20.2 |
+| rolvo | `trim` (90 dies) | 813 | 18.9 |
+| rolvo | `short` | 96 | 12.3 |
+| rolvo | `dropout` | 62 | 9.9 |
+| rolvo | `startup` | 36 | 5.7 |
+| rolvo | `limit` | 34 | 4.8 |
+| rolvo | `core_start` | 36 | 4.7 |
+| rolvo | `line_step` | 8 | 3.8 |
+| rolvo | `psrr` | 66 | 3.0 |
+| rolvo_core | `core_start` | 6 | 2.5 |
+| rolvo | `rearm` | 3 | 1.8 |
+| rolvo | `load_edge` | 6 | 1.7 |
+| rolvo_core | `core_start` in the planted fault `bias_start_cut` | 6 | 1.7 |
+| rolvo | `loop` | 54 | 1.5 |
+| rolvo | `loop` in the planted fault `cc_misspelled` | 54 | 1.5 |
+| rolvo | `model` | 28 | 1.4 |
+| rolvo | `load_step` | 3 | 0.9 |
+| rolvo | `iq` | 3 | 0.7 |
+| rolvo | `glitch` | 6 | 0.5 |
 | rolvo | `trim_switches` | 36 | 0.1 |
-| | total | | 172.3 |
+| | total in ngspice | | 97.6 |
 
-The new benches (`short`, `limit`, `glitch`, `rearm`, `load_edge` and the new brown-out rows, about 60 CPU-minutes) were paid for by making older ones cheaper, never by dropping a row or a gate:
-- `trim`: each die's check temperatures are reached by a DC sweep of temperature from the 27 °C power-up, not by a power-up at each, and that power-up ends at 120 µs: about 17 s of CPU a die instead of 31 s, with the same codes and figures on all 90 dies. All four supplies are still read, since the output is not monotonic in VIN.
-- `dropout`: the die powers up at 1.8 V instead of 3.3 V, so the 7 mV/µs ramp reaches the dropout point sooner: about 15 s a run instead of 25 s, every figure within 0.46 mV.
-- `brownout`: steps of up to 100 ns instead of 50 ns and a record 110 µs past the return instead of 150 µs, every figure within 0.5 mV; dips that are only ridden through (`brownout_peak_near`, `brownout_peak_mismatch`) end 20 µs after the return, about 12 % less for those runs.
-- `core_start`: steps of up to 500 ns on the 1 ms ramp, about half the CPU, every current within 0.1 nA.
-- `loop`, `psrr`, `model` and the planted fault: the settle before each small-signal run takes steps of up to 500 ns instead of 100 ns, about a third less, with the same figures; a settle that stops on the time step runs again at 100 ns.
-- `line_step` and `glitch`: steps of up to 50 ns instead of 20 ns, half the CPU for `line_step`, every figure within 0.4 mV.
-
-The brown-out rows are the largest item: each of the 98 runs powers the die up before its dip, because the bias has a zero-current state and the clamp a latch that a DC start cannot be trusted to leave.
+The run before this one, with the sink but one simulated device for each finger of the drawn core, took 273.3 CPU-minutes (266 in ngspice) on a clean clone, and the CI before the sink 209. The saving is the merge of the extraction's parallel fingers (design failures, "CI over its CPU budget with the sink"): the core simulates as 130 devices instead of 469, every capacitor kept, and a transient takes about a third of the CPU. No row, gate or sample was dropped for it. Earlier savings still stand:
+- the transient benches that do not measure start-up (`load_step`, `dropout`, `brownout`, `short`, `limit`, `glitch`, `line_step`, `load_edge`) start from a DC operating point of the regulating die (`benches/regulating.inc`) and disturb the loop before their window, and run again from a power-up wherever that start is refused or lands off regulation; `iq` and the start-up benches keep their power-up;
+- `trim`: each die's check temperatures are reached by a DC sweep of temperature from 27 °C, not by a start at each;
+- `dropout`: the ramp starts at 1.8 V and stops once the output is under 1.1 V (`make dropout-full` runs it to 1.15 V);
+- `brownout`: steps of up to 100 ns and a record 110 µs past the return; dips that are only ridden through end 20 µs after the return;
+- `core_start`: steps of up to 500 ns on the 1 ms ramp; `line_step` and `glitch`: steps of up to 50 ns.
 
 ## Production trim
 
