@@ -19,14 +19,13 @@ fingers of one device share all four nets, so they are merged exactly:
   kept as it is, so all of Magic's capacitance stays.
 """
 
-import re
 import sys
 from pathlib import Path
 
+from rolvo.datasheet import si_value
+
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 GEOMETRY = ("as", "ad", "ps", "pd")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.I)
 
 
 class NetlistError(ValueError):
@@ -35,10 +34,10 @@ class NetlistError(ValueError):
 
 def number(text: str) -> float:
     """A SPICE number with an optional scale suffix (3.4p, 10u, 1.2meg)."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise NetlistError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return si_value(text)
+    except ValueError:
+        raise NetlistError(f"not a number: {text!r}") from None
 
 
 def joined(text: str) -> list[str]:
@@ -84,16 +83,15 @@ def merged_line(group: list[dict]) -> str:
     for device in group:
         m = number(device["params"].get("m", "1"))
         geometry = {k: number(device["params"].get(k, "0")) for k in GEOMETRY}
+        if len(group) > 1 and (geometry["as"] == 0 or geometry["ad"] == 0):
+            # as = 0 makes the kit compute junctions from w and ng, which a sum cannot keep
+            raise NetlistError(f"{first['name']}: a finger without as or ad cannot be merged")
         if device["d"] != first["d"]:  # the same finger seen from its other side
             geometry["as"], geometry["ad"] = geometry["ad"], geometry["as"]
             geometry["ps"], geometry["pd"] = geometry["pd"], geometry["ps"]
         for key in GEOMETRY:
             sums[key] += m * geometry[key]
         count += m
-    if any(number(device["params"].get(k, "0")) == 0 for device in group for k in ("as", "ad")):
-        # as = 0 makes the kit compute junctions from w and ng, which a sum cannot keep
-        if len(group) > 1:
-            raise NetlistError(f"{first['name']}: a finger without as or ad cannot be merged")
     params = {k: v for k, v in first["params"].items() if k not in GEOMETRY + ("m",)}
     words = [first["name"], first["d"], first["g"], first["s"], first["b"], first["model"]]
     words += [f"{k}={sums[k] / count:.9g}" for k in ("ad", "pd", "as", "ps")]
