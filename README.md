@@ -159,31 +159,31 @@ The design review (`doc/design_review.rst`) records the cases that hold with thi
 
 ## Simulation time in CI
 
-The whole `.ci/run` of these sources on a clean clone with an empty HOME took 105.3 CPU-minutes (user 103.5, system 1.9, by `time`), against a budget of 180, and 16.3 minutes on this machine's 8 cores. It was not run on 2 cores, where it would take at least 53 minutes (the CPU time over two), against CI's 120. ngspice took 97.6 of them. The table is the sum of every ngspice process's CPU time, by bench, in that run, read from `/proc` while they ran (runs counts each ngspice process; a trim die takes 9 or 10).
+The whole `.ci/run` of these sources on a clean clone with an empty HOME took 108.0 CPU-minutes (user 106.0, system 1.9, by `time`), against a budget of 180, and 16.6 minutes on this machine's 8 cores. It was not run on 2 cores, where it would take at least 54 minutes (the CPU time over two), against CI's 120. ngspice took 99.9 of them. The table is the sum of every ngspice process's CPU time, by bench, in that run, read from `/proc` while they ran (runs counts each ngspice process; a trim die takes 9 or 10).
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| rolvo | `brownout` | 128 | 20.2 |
-| rolvo | `trim` (90 dies) | 813 | 18.9 |
-| rolvo | `short` | 96 | 12.3 |
-| rolvo | `dropout` | 62 | 9.9 |
-| rolvo | `startup` | 36 | 5.7 |
-| rolvo | `limit` | 34 | 4.8 |
-| rolvo | `core_start` | 36 | 4.7 |
-| rolvo | `line_step` | 8 | 3.8 |
-| rolvo | `psrr` | 66 | 3.0 |
-| rolvo_core | `core_start` | 6 | 2.5 |
-| rolvo | `rearm` | 3 | 1.8 |
-| rolvo | `load_edge` | 6 | 1.7 |
-| rolvo_core | `core_start` in the planted fault `bias_start_cut` | 6 | 1.7 |
-| rolvo | `loop` | 54 | 1.5 |
-| rolvo | `loop` in the planted fault `cc_misspelled` | 54 | 1.5 |
-| rolvo | `model` | 28 | 1.4 |
-| rolvo | `load_step` | 3 | 0.9 |
-| rolvo | `iq` | 3 | 0.7 |
+| rolvo | `trim` (90 dies) | 813 | 20.5 |
+| rolvo | `brownout` | 128 | 20.5 |
+| rolvo | `short` | 96 | 12.7 |
+| rolvo | `dropout` | 62 | 10.0 |
+| rolvo | `startup` | 36 | 5.2 |
+| rolvo | `limit` | 34 | 5.2 |
+| rolvo | `core_start` | 36 | 4.8 |
+| rolvo | `line_step` | 8 | 4.3 |
+| rolvo | `psrr` | 66 | 2.9 |
+| rolvo | `rearm` | 3 | 2.0 |
+| rolvo_core | `core_start` | 6 | 1.8 |
+| rolvo | `load_edge` | 6 | 1.6 |
+| rolvo | `loop` | 54 | 1.6 |
+| rolvo | `model` | 30 | 1.6 |
+| rolvo_core | `core_start` in the planted fault `bias_start_cut` | 6 | 1.5 |
+| rolvo | `loop` in the planted fault `cc_misspelled` | 54 | 1.4 |
+| rolvo | `load_step` | 3 | 0.8 |
+| rolvo | `iq` | 3 | 0.8 |
 | rolvo | `glitch` | 6 | 0.5 |
 | rolvo | `trim_switches` | 36 | 0.1 |
-| | total in ngspice | | 97.6 |
+| | total in ngspice | | 99.9 |
 
 The run before this one, with the sink but one simulated device for each finger of the drawn core, took 273.3 CPU-minutes (266 in ngspice) on a clean clone, and the CI before the sink 209. The saving is the merge of the extraction's parallel fingers (design failures, "CI over its CPU budget with the sink"): the core simulates as 130 devices instead of 469, every capacitor kept, and a transient takes about a third of the CPU. No row, gate or sample was dropped for it. Earlier savings still stand:
 - the transient benches that do not measure start-up (`load_step`, `dropout`, `brownout`, `short`, `limit`, `glitch`, `line_step`, `load_edge`) start from a DC operating point of the regulating die (`benches/regulating.inc`) and disturb the loop before their window, and run again from a power-up wherever that start is refused or lands off regulation; `iq` and the start-up benches keep their power-up;
