@@ -138,7 +138,7 @@ A review of the landed circuit, run outside CI, found two failures and four blin
      - VIN falls by 1.5 to 1.7 V in 1 µs while regulating. Only the 20 µA tail pulls the gate down through Cc, so the pass current collapses and the 200 pF output follows. VOUT reached 0.23 V at slow_cold, 10 mA.
      - the output collapses on a fast input fall
      - A line-step pull-down in ``rolvo_ea``. A 1 pF MIM from VIN drives the source of an NMOS held from ground by a two-diode stack (itself held by 1 pF), with a matching diode below that restores it after a rise. Its current is mirrored 4 and then 4.5 times into the gate, and a bleed makes a dead zone below about 0.1 V/µs, so the pull-down is off at rest and in small signal. No port changed.
-     - Own row ``line_dip`` (at least 1.08 V) on ``line_step`` at every corner, 0.2 and 10 mA: 1.108 V at worst (slow_cold, 10 mA). Own row ``line_rise_dip`` on the same bench: 1.108 V.
+     - Own row ``line_dip`` (at least 1.08 V) on ``line_step`` at every corner, 0.2 and 10 mA: 1.108 V at worst (slow_cold, 10 mA). Own row ``line_rise_dip`` on the same bench: 1.108 V. The bench loads the output with 1.2 V/iload. Runs outside CI with a constant 10 mA load fell below 1.08 V at slow_cold and at the slow corner at 105 °C, so ``line_dip`` does not hold for such a load.
    * - S2
      - VIN dips well below 1.6 V and returns in 1 µs. The clamp's latch stayed released and the gate sat at its floor, so VOUT overshot to 1.84 V at tt, 1 mA.
      - the output overshoots after a brown-out

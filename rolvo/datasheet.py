@@ -1012,7 +1012,11 @@ class Datasheet:
             "corner, condition and sample in the direction of the limit, so it is the lowest against a minimum "
             "and the highest against a maximum. A row with a statistic is judged on it (3sigma is the mean "
             "plus and minus three sigma of the samples), and its spread gives the mean and sigma of the "
-            "samples. A row without a limit gives its range in place of a worst.",
+            "samples. A row without a limit gives its range in place of a worst. Where a row gives a load "
+            "current (iload in its conditions or a current in its parameter, and 1 mA in the start-up rows), the "
+            "output is loaded by a resistor of 1.2 V/iload, except in the load-step, load-edge, dropout, "
+            "current-headroom and re-arm rows (`regulation*`, `undershoot`, `load_edge_*`, `dropout*`, "
+            "`limit_headroom*` and `rearm_restarts`), which use a current source.",
             "",
         ]
         corners = []

@@ -80,12 +80,12 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Model phase margin against the transistors', 1 mA (model) | ≤ 5° | 1.47° | 2.54° | fast_hot |
 | Undershoot, 1 to 10 mA in 1 µs (stretch) | ≤ 200 mV | 38.7 mV | 39.7 mV | slow_cold |
 | Trimmed yield, 1,000 model dies a corner (stretch, model) | ≥ 99 % | 100 % | 100 % | tt |
-| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs (own row) | ≤ 1.32 V | 1.2681 V | 1.2855 V | tt iload=0.2m |
-| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs (own row) | ≥ 1.08 V | 1.1389 V | 1.0970 V | slow_cold iload=10m |
-| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs (own row) | ≥ 1.08 V | 1.1344 V | 1.1311 V | fast_hot iload=0.2m |
+| Highest output, VIN steps 1.6 ↔ 3.3 V in 1 µs, resistive load (own row) | ≤ 1.32 V | 1.2681 V | 1.2855 V | tt iload=0.2m |
+| Lowest output, VIN falls 3.3 → 1.6 V in 1 µs, resistive load (own row) | ≥ 1.08 V | 1.1389 V | 1.0970 V | slow_cold iload=10m |
+| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs, resistive load (own row) | ≥ 1.08 V | 1.1344 V | 1.1311 V | fast_hot iload=0.2m |
 | Highest output after a brown-out to 0.4, 1.0, 1.3 V (own row) | ≤ 1.32 V | 1.2850 V | 1.2918 V | slow_cold dip=1.3 hold=100u iload=1m |
 | Back in regulation after a brown-out (own row) | ≤ 100 µs | 53.2 µs | 48.1 µs | slow_cold dip=1.0 hold=100u iload=10m |
-| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs, slow corner at 105 °C (own row) | ≥ 1.08 V | 1.1137 V | 1.1122 V | slow_cold iload=0.2m temp=105 |
+| Lowest output, VIN rises 1.6 → 3.3 V in 1 µs, slow corner at 105 °C, resistive load (own row) | ≥ 1.08 V | 1.1137 V | 1.1122 V | slow_cold iload=0.2m temp=105 |
 | Input current, output shorted through 1 Ω (own row) | ≤ 50 mA | 38.5 mA | 38.5 mA | fast_hot iload=10m |
 | Input current in the short, fast_hot, 30 samples (own row) | ≤ 50 mA | 44.7 mA | 42.7 mA | fast_hot iload=10m sample 30 |
 | First peak of the input current in the short (stretch) | ≤ 50 mA | 122 mA, missed | 137 mA, missed | slow_cold iload=10m |
@@ -120,6 +120,8 @@ Corners: tt (1.8 V, 27 °C), slow_cold (ss, 1.6 V, −40 °C, wcs passives) and 
 | Start-up time, 1 µs ramp, 30 samples (own row) | ≤ 100 µs | 68.6 µs | 64.8 µs | slow_cold ramp=1u sample 6 |
 | Highest output during start-up, 30 samples (own row) | ≤ 1.32 V | 1.2126 V | 1.2142 V | slow_cold ramp=1u sample 6 |
 | Core current after a 1 ms ramp, 30 samples (own row) | ≥ 10 µA | 18.9 µA | 18.8 µA | slow_cold ramp=1m sample 11 |
+
+The line-step rows hold for the resistive load of their bench, 1.2 V/iload (120 Ω at 10 mA). With a constant 10 mA load the output falls below 1.08 V after the 3.3 → 1.6 V fall at slow_cold and at the slow corner at 105 °C, so `line_dip` is not met for such a load.
 
 On the schematic two mismatch sets do not finish, and their rows are not measured there: 6 of the 60 dropout runs and 6 of the 30 runs of the 2 µs dip to 1.27 V stop with "timestep too small" (at the re-arm, design failures). The drawn core finishes all of them. The model rows compare the model with the same run's transistors, and the yield comes from the model alone.
 

@@ -46,7 +46,7 @@ VT3 to VT0 and RZ2 to RZ0 are static levels referred to VIN (a bit is 1 at VIN a
 
 ## Electrical characteristics
 
-Every row is simulated at the corners below. Typical is the value at tt without mismatch, and where a row has several conditions it is the worst of them. Worst is the worst value over every corner, condition and sample in the direction of the limit, so it is the lowest against a minimum and the highest against a maximum. A row with a statistic is judged on it (3sigma is the mean plus and minus three sigma of the samples), and its spread gives the mean and sigma of the samples. A row without a limit gives its range in place of a worst.
+Every row is simulated at the corners below. Typical is the value at tt without mismatch, and where a row has several conditions it is the worst of them. Worst is the worst value over every corner, condition and sample in the direction of the limit, so it is the lowest against a minimum and the highest against a maximum. A row with a statistic is judged on it (3sigma is the mean plus and minus three sigma of the samples), and its spread gives the mean and sigma of the samples. A row without a limit gives its range in place of a worst. Where a row gives a load current (iload in its conditions or a current in its parameter, and 1 mA in the start-up rows), the output is loaded by a resistor of 1.2 V/iload, except in the load-step, load-edge, dropout, current-headroom and re-arm rows (`regulation*`, `undershoot`, `load_edge_*`, `dropout*`, `limit_headroom*` and `rearm_restarts`), which use a current source.
 
 | Corner | Process | VIN (V) | Temperature (°C) | Passives |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ As report.json of run rolvo states, the run simulated rolvo_core from the extrac
 | `undershoot` (stretch) | Undershoot for a 1 to 10 mA step with 1 us edges | 38.662 | 39.682 | at most 200 | mV | slow_cold | tt, slow_cold, fast_hot | 3 values from 38.662 to 39.682 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
 | `trimmed_yield` (stretch) | Trimmed yield over a model population | 100 | 100 | at least 99 | % | tt | tt, slow_cold, fast_hot | 3 values from 100 to 100 | model, run rolvo |
 | `line_peak` | Highest output when VIN steps between 1.6 and 3.3 V in 1 us while regulating | 1.2855 (tt iload=0.2m) | 1.2855 | at most 1.32 | V | tt iload=0.2m | tt, slow_cold, fast_hot; iload 0.2m, 10m | 6 values from 1.2615 to 1.2855 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
-| `line_dip` | Lowest output after VIN falls from 3.3 to 1.6 V in 1 us while regulating | 1.1003 (tt iload=10m) | 1.097 | at least 1.08 | V | slow_cold iload=10m | tt, slow_cold, fast_hot; iload 0.2m, 10m | 6 values from 1.097 to 1.1132 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
+| `line_dip` | Lowest output after VIN falls from 3.3 to 1.6 V in 1 us while regulating, into 1.2 V/iload. The row holds for this resistive load. With a constant 10 mA load the output falls below 1.08 V at slow_cold and at the slow corner at 105 C, so the row is not met for such a load | 1.1003 (tt iload=10m) | 1.097 | at least 1.08 | V | slow_cold iload=10m | tt, slow_cold, fast_hot; iload 0.2m, 10m | 6 values from 1.097 to 1.1132 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
 | `line_rise_dip` | Lowest output after VIN rises from 1.6 to 3.3 V in 1 us while regulating | 1.1317 (tt iload=0.2m) | 1.1311 | at least 1.08 | V | fast_hot iload=0.2m | tt, slow_cold, fast_hot; iload 0.2m, 10m | 6 values from 1.1311 to 1.138 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
 | `brownout_peak` | Highest output after VIN dips from 3.3 V and returns in 1 us | 1.2882 (tt dip=1.3 hold=100u iload=1m) | 1.2918 | at most 1.32 | V | slow_cold dip=1.3 hold=100u iload=1m | tt, slow_cold, fast_hot; dip 0.4, 1.0, 1.3; hold 10u, 100u; iload 1m, 10m | 36 values from 1.1977 to 1.2918 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
 | `brownout_time` | Time from the return of VIN after a brown-out until the output stays within 2% of 1.200 V | 28.824 (tt dip=0.4 hold=100u iload=10m) | 48.135 | at most 100 | us | slow_cold dip=1.0 hold=100u iload=10m | tt, slow_cold, fast_hot; dip 0.4, 1.0, 1.3; hold 10u, 100u; iload 1m, 10m | 36 values from 0.5447 to 48.135 | extracted layout (rolvo_core), schematic (rolvo_pass, rolvo_divider), run rolvo |
